@@ -1,0 +1,128 @@
+* amp.sp  sense amplifier delay, energy and idle current
+* ==========================================================================
+* amp.sp  sense amplifier delay, energy and leakage
+* ==========================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include sg13g2_stdcell.spice
+.include ../cells/colmux.sp
+.include ../cells/sense_amp.sp
+.include ../cells/outlatch.sp
+
+.param vdd=1.2
+.param split=0.1
+.option method=gear reltol=1e-4
+
+* --------------------------------------------------------------------------
+* Supplies
+* --------------------------------------------------------------------------
+* The amplifier and its latch sit on VAMP alone, so their charge is read
+* from one source.
+
+VDD  VDD  0 {vdd}
+VAMP VAMP 0 {vdd}
+VLD  VLD  0 {vdd}
+
+* --------------------------------------------------------------------------
+* Bitlines
+* --------------------------------------------------------------------------
+* Reads alternate 1, 0, 1, 0 at 10 ns. Each read pulls one bitline down by
+* the split from 0.5 to 1.5 ns and both return to VDD at 3 ns, while SAE is
+* still high.
+
+VBL  BLS  0 pwl(0 {vdd}
++  10.5n {vdd} 11.5n {vdd-split} 13n {vdd-split} 13.1n {vdd}
++  30.5n {vdd} 31.5n {vdd-split} 33n {vdd-split} 33.1n {vdd})
+VBLB BLBS 0 pwl(0 {vdd}
++  0.5n {vdd} 1.5n {vdd-split} 3n {vdd-split} 3.1n {vdd}
++  20.5n {vdd} 21.5n {vdd-split} 23n {vdd-split} 23.1n {vdd})
+
+* source impedance, about 1 kOhm
+XRBL0  BLS  BL0  VSS rppd w=0.5u l=2u
+XRBLB0 BLBS BLB0 VSS rppd w=0.5u l=2u
+XRBL1  VDD  BL1  VSS rppd w=0.5u l=2u
+XRBLB1 VDD  BLB1 VSS rppd w=0.5u l=2u
+VSS VSS 0 0
+
+* bitline loads, 16 cells and 61 um at 0.2 fF/um plus junctions
+XCBL0  BL0  VSS cparasitic c=20f
+XCBLB0 BLB0 VSS cparasitic c=20f
+XCBL1  BL1  VSS cparasitic c=20f
+XCBLB1 BLB1 VSS cparasitic c=20f
+
+* --------------------------------------------------------------------------
+* Column mux, column 0 selected
+* --------------------------------------------------------------------------
+
+VSEL0 SEL0_IN 0 0
+VSEL1 SEL1_IN 0 {vdd}
+XBSEL0 SEL0_N SEL0_IN VDD VSS sg13g2_buf_2
+XBSEL1 SEL1_N SEL1_IN VDD VSS sg13g2_buf_2
+XMUX BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N DL DLB VDD colmux
+
+* data lines, 10 um at 0.2 fF/um
+XCDL  DL  VSS cparasitic c=2f
+XCDLB DLB VSS cparasitic c=2f
+
+* --------------------------------------------------------------------------
+* Sense enable
+* --------------------------------------------------------------------------
+* SAE is high from 2 ns to 6 ns of each of the four reads, then idles low.
+
+VSAE  SAE_IN  0 pwl(0 0
++  2n 0 2.1n {vdd}  6n {vdd}  6.1n 0  12n 0 12.1n {vdd} 16n {vdd} 16.1n 0
++ 22n 0 22.1n {vdd} 26n {vdd} 26.1n 0  32n 0 32.1n {vdd} 36n {vdd} 36.1n 0)
+VSAEN SAEN_IN 0 pwl(0 {vdd}
++  2n {vdd} 2.1n 0  6n 0  6.1n {vdd}  12n {vdd} 12.1n 0 16n 0 16.1n {vdd}
++ 22n {vdd} 22.1n 0 26n 0 26.1n {vdd}  32n {vdd} 32.1n 0 36n 0 36.1n {vdd})
+XBSAE  SAE   SAE_IN  VDD VSS sg13g2_buf_4
+XBSAEN SAE_N SAEN_IN VDD VSS sg13g2_buf_4
+
+* seven more amplifiers on the drivers, as gates of the same area
+XMLT  VSS SAE   VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=7
+XMLR  VLD SAE   VLD VLD sg13_lv_pmos w=7u    l=0.13u ng=14
+XMLS  VLD SAE_N VLD VLD sg13_lv_pmos w=14u   l=0.13u ng=7
+
+* enable wires, 8 amplifiers at 4.8 um pitch
+XCSAE  SAE   VSS cparasitic c=8f
+XCSAEN SAE_N VSS cparasitic c=8f
+
+* --------------------------------------------------------------------------
+* Amplifier, latch and flip-flop load
+* --------------------------------------------------------------------------
+
+XSA  DL DLB SAE SAE_N SO SOB VAMP VSS sense_amp
+XOL  SO SOB DOUT VAMP VSS outlatch
+
+* DOUT wire, 20 um at 0.2 fF/um
+XCDOUT DOUT VSS cparasitic c=4f
+VCLK CLK 0 0
+XFF  Q CLK DOUT VDD VDD VSS sg13g2_dfrbpq_1
+
+.control
+set num_threads=1
+save v(sae) v(so) v(sob) v(dout) v(vamp) i(vamp)
+tran 10p 2.04u 0 0.5n
+let half = v(vamp)[0]/2
+
+* delay of each read, SAE to the rising output
+meas tran d0 trig v(sae) val=$&half rise=1 targ v(so)  val=$&half rise=1
+meas tran d1 trig v(sae) val=$&half rise=2 targ v(sob) val=$&half rise=1
+meas tran d2 trig v(sae) val=$&half rise=3 targ v(so)  val=$&half rise=2
+meas tran d3 trig v(sae) val=$&half rise=4 targ v(sob) val=$&half rise=2
+
+* SAE to DOUT
+meas tran q0 trig v(sae) val=$&half td=20n rise=1 targ v(dout) val=$&half td=20n rise=1
+meas tran q1 trig v(sae) val=$&half td=30n rise=1 targ v(dout) val=$&half td=30n fall=1
+
+* energy of two whole read cycles after warm-up
+meas tran q_amp integ i(vamp) from=20n to=40n
+
+* idle current, 1 us and 2 us after the last read
+meas tran i_1us avg i(vamp) from=1.03u to=1.04u
+meas tran i_2us avg i(vamp) from=2.03u to=2.04u
+.endc
+
+.end

@@ -1,0 +1,35 @@
+Trasens read energy per 8-bit access
+* ==========================================================================
+* energy.sp  read energy from split supplies
+* ==========================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.option method=gear reltol=1e-4 klu
+
+* blocks and read path
+.include cells.inc
+.include read_path.inc
+
+.param vdd=1.2 pattern=0
+
+* stimulus and initial cell contents
+.include energy_stimulus.inc
+
+.tran 100p {tstop}
+
+* charge over four whole cycles after the warm-up read
+.meas tran q_seq   integ i(vseq)   from=20n to=60n
+.meas tran q_timer integ i(vtim)   from=20n to=60n
+.meas tran q_slice integ i(vslice) from=20n to=60n
+.meas tran q_load  integ i(vload)  from=20n to=60n
+
+* sequencer and timer once, eight slices for the eight bits
+.meas tran e_seq_pj    param='-q_seq*vdd/4*1e12'
+.meas tran e_timer_pj  param='-q_timer*vdd/4*1e12'
+.meas tran e_slices_pj param='-8*q_slice*vdd/4*1e12'
+.meas tran e_read_pj   param='e_seq_pj+e_timer_pj+e_slices_pj'
+.meas tran e_load_pj   param='-q_load*vdd/4*1e12'
+
+.end

@@ -1,0 +1,39 @@
+* ==========================================================================
+* sense_amp.sp  double-tail latch sense amplifier
+* ==========================================================================
+
+.subckt sense_amp DL DLB SAE SAE_N SO SOB VDD VSS
+
+* --------------------------------------------------------------------------
+* First stage
+* --------------------------------------------------------------------------
+
+* input pair, 2.5 um2 each for 3.5 mV of threshold offset, L 0.5 um for dL
+XMN1  DI   DL    TAIL VSS sg13_lv_nmos w=5u   l=0.5u  ng=2
+XMN2  DIB  DLB   TAIL VSS sg13_lv_nmos w=5u   l=0.5u  ng=2
+
+* tail, strong enough to pull TAIL low before the pair leaves saturation
+XMNT  TAIL SAE   VSS  VSS sg13_lv_nmos w=1u   l=0.13u
+
+* reset, minimum size because the low half gives 5 ns
+XMPR1 DI   SAE   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
+XMPR2 DIB  SAE   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* --------------------------------------------------------------------------
+* Second stage
+* --------------------------------------------------------------------------
+
+* tail, wide to keep the latch pair in strong inversion, L 0.3 um for leakage
+XMPT  TOP  SAE_N VDD  VDD sg13_lv_pmos w=4u   l=0.3u  ng=2
+
+* latch
+XMP3  SO   SOB   TOP  VDD sg13_lv_pmos w=2u   l=0.3u  ng=2
+XMP4  SOB  SO    TOP  VDD sg13_lv_pmos w=2u   l=0.3u  ng=2
+XMN3  SO   SOB   VSS  VSS sg13_lv_nmos w=0.5u l=0.3u
+XMN4  SOB  SO    VSS  VSS sg13_lv_nmos w=0.5u l=0.3u
+
+* output reset from DI and DIB, 0.6 um2 each against the latch pair
+XMN5  SO   DI    VSS  VSS sg13_lv_nmos w=2u   l=0.3u  ng=2
+XMN6  SOB  DIB   VSS  VSS sg13_lv_nmos w=2u   l=0.3u  ng=2
+
+.ends sense_amp

@@ -1,0 +1,102 @@
+# ==========================================================================
+# test_column_leakage.py  column and leakage figures on made-up runs
+# ==========================================================================
+
+import numpy
+import pytest
+
+from trasens import column, leakage, readorder
+from trasens.waveform import WaveformError
+
+VDD = 1.2
+PERIOD = readorder.PERIOD_NS * 1e-9
+
+
+# --------------------------------------------------------------------------
+# Column run
+# --------------------------------------------------------------------------
+
+def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None):
+    """Waveforms of an ideal run: DOUT follows each read after its delay."""
+    sequence = readorder.reads(pattern)
+    time = numpy.arange(0, readorder.edge_ns(len(sequence)) * 1e-9 + 1e-12, 5e-12)
+    edges = [readorder.edge_ns(index) * 1e-9 for index in range(len(sequence))]
+    clock = numpy.zeros_like(time)
+    dout = numpy.zeros_like(time)
+    wordlines = {row: numpy.zeros_like(time) for row in range(readorder.ROWS)}
+    for index, (edge, (row, col, value, _)) in enumerate(zip(edges, sequence)):
+        clock[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
+        delay = (delays or {}).get(index, 2.0e-9)
+        shown = value ^ (index == wrong)
+        dout[time >= edge + delay] = VDD * shown
+        wordlines[row][(time >= edge + 1e-9) & (time < edge + 2e-9)] = VDD
+    if glitch:
+        index, row, height = glitch
+        wordlines[row][(time >= edges[index] + 3e-9) & (time < edges[index] + 3.2e-9)] = height
+    data = {"time": time, "v(clk_in)": clock, "v(dout)": dout, "v(pat)": numpy.full_like(time, pattern),
+            "v(xtop.xcore.rwl)": numpy.zeros_like(time)}
+    data |= {f"v(xtop.wl{row})": line for row, line in wordlines.items()}
+    for col in range(readorder.COLUMNS):
+        for row in range(readorder.ROWS):
+            stored = readorder.stored(row, col, pattern) ^ ((row, col) == flip)
+            data[f"v(xtop.xcore.xslice.xcol{col}.xcell{row}.q)"] = numpy.full_like(time, VDD * stored)
+    return data
+
+
+@pytest.mark.parametrize("pattern", [0, 1])
+def test_clean_run(pattern):
+    figures = column.judge(column_run(pattern), VDD)
+    assert figures["read_errors"] == 0
+    assert figures["tcq_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["wl_glitch_pct"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("slow, fast", [(3, 7), (7, 3)])
+def test_worst_clock_to_data_in_both_orders(slow, fast):
+    figures = column.judge(column_run(delays={slow: 2.7e-9, fast: 1.5e-9}), VDD)
+    assert figures["tcq_ns"] == pytest.approx(2.7, abs=0.01)
+
+
+def test_warm_up_read_is_not_measured():
+    figures = column.judge(column_run(delays={0: 4.0e-9}), VDD)
+    assert figures["tcq_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_wrong_read_and_flipped_cell_count():
+    figures = column.judge(column_run(wrong=5), VDD)
+    assert figures["dout_errors"] >= 1 and figures["read_errors"] >= 1
+    figures = column.judge(column_run(flip=(9, 1)), VDD)
+    assert figures == pytest.approx({**figures, "cell_flips": 1, "read_errors": 1, "dout_errors": 0})
+
+
+def test_unselected_wordline_glitch():
+    sequence = readorder.reads(0)
+    row = (sequence[4][0] + 3) % readorder.ROWS
+    figures = column.judge(column_run(glitch=(4, row, 0.3)), VDD)
+    assert figures["wl_glitch_pct"] == pytest.approx(25.0)
+
+
+def test_short_run_fails():
+    data = column_run()
+    cut = data["time"] < 200e-9
+    with pytest.raises(WaveformError):
+        column.judge({name: values[cut] for name, values in data.items()}, VDD)
+
+
+# --------------------------------------------------------------------------
+# Leakage
+# --------------------------------------------------------------------------
+
+def leakage_run(final, tau):
+    time = numpy.linspace(0, 2.1e-6, 4201)
+    return {"time": time, "i(vcol)": -(final + 5 * final * numpy.exp(-time / tau))}
+
+
+def test_settled_leakage_is_positive_nanoamps():
+    figures = leakage.judge(leakage_run(20e-9, 50e-9))
+    assert figures["i_leak_na"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_leakage_still_settling_fails():
+    with pytest.raises(WaveformError, match="settling"):
+        leakage.judge(leakage_run(20e-9, 0.8e-6))

@@ -1,0 +1,45 @@
+# ==========================================================================
+# leakage.py  idle current after settling
+# ==========================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from trasens.waveform import WaveformError, read_wrdata, settled, vector
+
+EARLY_S = 1e-6
+LATE_S = 2e-6
+WINDOW_S = 0.1e-6
+TOLERANCE = 0.05
+
+
+def mean_current(time, current, centre):
+    """Current drawn from a supply (positive out of its source), averaged around centre."""
+    chosen = (time >= centre - WINDOW_S / 2) & (time <= centre + WINDOW_S / 2)
+    if numpy.count_nonzero(chosen) < 2:
+        raise WaveformError(f"fewer than two points around {centre:g} s")
+    return -float(numpy.trapezoid(current[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
+
+
+def judge(data):
+    time, current = vector(data, "time"), vector(data, "i(vcol)")
+    early, late = mean_current(time, current, EARLY_S), mean_current(time, current, LATE_S)
+    if not settled(early, late, TOLERANCE):
+        raise WaveformError(f"still settling: {early * 1e9:.3f} nA at 1 us against {late * 1e9:.3f} nA at 2 us")
+    return {"i_leak_1us_na": early * 1e9, "i_leak_na": late * 1e9}
+
+
+def main():
+    data = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "leakage.dat")
+    for name, value in judge(data).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveformError, KeyError) as error:
+        sys.exit(f"leakage: {error}")
