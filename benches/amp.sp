@@ -1,4 +1,4 @@
-* amp.sp  sense amplifier delay, energy and idle current
+amp.sp  sense amplifier delay, energy and idle current
 * ==========================================================================
 * amp.sp  sense amplifier delay, energy and leakage
 * ==========================================================================
@@ -22,6 +22,7 @@
 * from one source.
 
 VDD  VDD  0 {vdd}
+VSS  VSS  0 0
 VAMP VAMP 0 {vdd}
 VLD  VLD  0 {vdd}
 
@@ -44,7 +45,6 @@ XRBL0  BLS  BL0  VSS rppd w=0.5u l=2u
 XRBLB0 BLBS BLB0 VSS rppd w=0.5u l=2u
 XRBL1  VDD  BL1  VSS rppd w=0.5u l=2u
 XRBLB1 VDD  BLB1 VSS rppd w=0.5u l=2u
-VSS VSS 0 0
 
 * bitline loads, 16 cells and 61 um at 0.2 fF/um plus junctions
 XCBL0  BL0  VSS cparasitic c=20f
@@ -81,9 +81,9 @@ XBSAE  SAE   SAE_IN  VDD VSS sg13g2_buf_4
 XBSAEN SAE_N SAEN_IN VDD VSS sg13g2_buf_4
 
 * seven more amplifiers on the drivers, as gates of the same area
-XMLT  VSS SAE   VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=7
-XMLR  VLD SAE   VLD VLD sg13_lv_pmos w=7u    l=0.13u ng=14
-XMLS  VLD SAE_N VLD VLD sg13_lv_pmos w=14u   l=0.13u ng=7
+XMLT  VSS SAE   VSS VSS sg13_lv_nmos w=7u    l=0.13u ng=7
+XMLR  VLD SAE   VLD VLD sg13_lv_pmos w=4.2u  l=0.13u ng=14
+XMLS  VLD SAE_N VLD VLD sg13_lv_pmos w=56u   l=0.3u  ng=28
 
 * enable wires, 8 amplifiers at 4.8 um pitch
 XCSAE  SAE   VSS cparasitic c=8f
@@ -107,22 +107,47 @@ save v(sae) v(so) v(sob) v(dout) v(vamp) i(vamp)
 tran 10p 2.04u 0 0.5n
 let half = v(vamp)[0]/2
 
-* delay of each read, SAE to the rising output
+* SAE to the rising output, each read
 meas tran d0 trig v(sae) val=$&half rise=1 targ v(so)  val=$&half rise=1
 meas tran d1 trig v(sae) val=$&half rise=2 targ v(sob) val=$&half rise=1
 meas tran d2 trig v(sae) val=$&half rise=3 targ v(so)  val=$&half rise=2
 meas tran d3 trig v(sae) val=$&half rise=4 targ v(sob) val=$&half rise=2
 
-* SAE to DOUT
+* SAE to DOUT, the first read leaves no edge
 meas tran q0 trig v(sae) val=$&half td=20n rise=1 targ v(dout) val=$&half td=20n rise=1
 meas tran q1 trig v(sae) val=$&half td=30n rise=1 targ v(dout) val=$&half td=30n fall=1
 
-* energy of two whole read cycles after warm-up
+* outputs just before SAE falls, after the bitlines were equalised
+meas tran w0 find v(so)  at=5.9n
+meas tran w1 find v(sob) at=15.9n
+meas tran w2 find v(so)  at=25.9n
+meas tran w3 find v(sob) at=35.9n
+meas tran x0 find v(sob) at=5.9n
+meas tran x1 find v(so)  at=15.9n
+meas tran x2 find v(sob) at=25.9n
+meas tran x3 find v(so)  at=35.9n
+
+* charge of two whole read cycles after warm-up
 meas tran q_amp integ i(vamp) from=20n to=40n
 
 * idle current, 1 us and 2 us after the last read
 meas tran i_1us avg i(vamp) from=1.03u to=1.04u
 meas tran i_2us avg i(vamp) from=2.03u to=2.04u
+
+let t_so = 1e9 * max(max(d0, d1), max(d2, d3))
+let t_dout = 1e9 * max(q0, q1)
+let held = (w0 gt half) + (w1 gt half) + (w2 gt half) + (w3 gt half)
+let lost = (x0 gt half) + (x1 gt half) + (x2 gt half) + (x3 gt half)
+let energy = -1e12 * q_amp * v(vamp)[0] / 2
+let leak = -1e9 * i_2us
+let drift = 100 * abs(i_2us - i_1us) / abs(i_2us)
+echo "t_sae_so_ns = $&t_so"
+echo "t_sae_dout_ns = $&t_dout"
+echo "held_reads = $&held"
+echo "flipped_reads = $&lost"
+echo "e_amp_pj = $&energy"
+echo "i_leak_na = $&leak"
+echo "leak_drift_pct = $&drift"
 .endc
 
 .end

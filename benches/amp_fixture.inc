@@ -2,8 +2,6 @@
 * amp_fixture.inc  amplifier with its mux, loads and latch
 * ==========================================================================
 
-.csparam vsupply={vdd}
-
 * --------------------------------------------------------------------------
 * Supplies and bitlines
 * --------------------------------------------------------------------------
@@ -50,9 +48,9 @@ XBSAE  SAE   SAE_IN  VDD VSS sg13g2_buf_4
 XBSAEN SAE_N SAEN_IN VDD VSS sg13g2_buf_4
 
 * seven more amplifiers on the drivers, as gates of the same area
-XMLT  VSS SAE   VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=7
-XMLR  VLD SAE   VLD VLD sg13_lv_pmos w=7u    l=0.13u ng=14
-XMLS  VLD SAE_N VLD VLD sg13_lv_pmos w=14u   l=0.13u ng=7
+XMLT  VSS SAE   VSS VSS sg13_lv_nmos w=7u    l=0.13u ng=7
+XMLR  VLD SAE   VLD VLD sg13_lv_pmos w=4.2u  l=0.13u ng=14
+XMLS  VLD SAE_N VLD VLD sg13_lv_pmos w=56u   l=0.3u  ng=28
 
 * enable wires, 8 amplifiers at 4.8 um pitch
 XCSAE  SAE   VSS cparasitic c=8f

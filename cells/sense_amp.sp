@@ -22,18 +22,22 @@ XMPR2 DIB  SAE   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
 * --------------------------------------------------------------------------
 * Second stage
 * --------------------------------------------------------------------------
+* The first stage's gain has mostly collapsed when the latch decides, so
+* its offset reaches the input almost unscaled. The output reset and the
+* latch PMOS therefore carry area, and the PMOS stay strong so that they
+* outweigh the reset pair's conductance early.
 
-* tail, wide to keep the latch pair in strong inversion, L 0.3 um for leakage
-XMPT  TOP  SAE_N VDD  VDD sg13_lv_pmos w=4u   l=0.3u  ng=2
+* tail, wider than the latch PMOS so that TOP stays near VDD
+XMPT  TOP  SAE_N VDD  VDD sg13_lv_pmos w=8u   l=0.3u  ng=4
 
-* latch
-XMP3  SO   SOB   TOP  VDD sg13_lv_pmos w=2u   l=0.3u  ng=2
-XMP4  SOB  SO    TOP  VDD sg13_lv_pmos w=2u   l=0.3u  ng=2
+* latch, 1.8 um2 PMOS for 1.6 mV
+XMP3  SO   SOB   TOP  VDD sg13_lv_pmos w=6u   l=0.3u  ng=2
+XMP4  SOB  SO    TOP  VDD sg13_lv_pmos w=6u   l=0.3u  ng=2
 XMN3  SO   SOB   VSS  VSS sg13_lv_nmos w=0.5u l=0.3u
 XMN4  SOB  SO    VSS  VSS sg13_lv_nmos w=0.5u l=0.3u
 
-* output reset from DI and DIB, 0.6 um2 each against the latch pair
-XMN5  SO   DI    VSS  VSS sg13_lv_nmos w=2u   l=0.3u  ng=2
-XMN6  SOB  DIB   VSS  VSS sg13_lv_nmos w=2u   l=0.3u  ng=2
+* output reset from DI and DIB, 1.65 um2 each for 3 mV
+XMN5  SO   DI    VSS  VSS sg13_lv_nmos w=3.3u l=0.5u  ng=2
+XMN6  SOB  DIB   VSS  VSS sg13_lv_nmos w=3.3u l=0.5u  ng=2
 
 .ends sense_amp

@@ -107,11 +107,11 @@ def alter_loop(session, table, measure):
         session.add(f"alter {target} = $&p0")
 
 
-def sensitivities(figure, baseline, results, table, scale=1.0):
+def sensitivities(prefix, figure, baseline, results, table, scale=1.0):
     """Terms of one figure: (perturbed - baseline) over the parameter step, times scale."""
     terms = []
     for label, _, parameter, sigma, step in table:
-        key = f"{figure}:{label}"
+        key = f"{prefix}:{label}"
         if key not in results:
             raise SensError(f"no result for {key}")
         slope = (results[key] - baseline) / (sigma * step) * scale
@@ -160,11 +160,11 @@ def cell_block(folder, circuits, constants, vdd):
     read_cell = next(name for name, nodes, model in column.instances if model.lower() == "bitcell" and "WL0" in nodes)
     devices = instance_devices(circuits, "bitcell", f"xcore.xslice.xcol0.{read_cell}")
     table = perturbations(devices, constants, STEP["cell"])
-    session = Session(folder, "cell", [f'.include "{BENCHES / "sens" / "cell.inc"}"', ".tran 50p 20n"])
+    session = Session(folder, "cell", [f'.include "{BENCHES / "sens" / "cell.inc"}"', ".tran 50p 13n"])
     session.add("save v(xcore.sae) v(xcore.xslice.dl) v(xcore.xslice.dlb)")
 
     def measure(run, label):
-        run.add("tran 50p 20n",
+        run.add("tran 50p 13n",
                 f"meas tran tsae when v(xcore.sae)={vdd / 2:.4f} rise=2",
                 "meas tran vdl find v(xcore.xslice.dl) at=$&tsae",
                 "meas tran vdlb find v(xcore.xslice.dlb) at=$&tsae",
@@ -177,11 +177,15 @@ def cell_block(folder, circuits, constants, vdd):
     results = session.run()
     if "split:nominal" not in results:
         raise SensError("the cell session gave no nominal split")
-    return sensitivities("split", results["split:nominal"], results, table), results["split:nominal"]
+    return sensitivities("split", "split", results["split:nominal"], results, table), results["split:nominal"]
 
 
 def timer_block(folder, circuits, constants, vdd):
-    """TSTART to SAE against the timer and the active replica cells."""
+    """TSTART to SAE against the active replica cells and the timer devices that lie before SAE.
+
+    A timer device counts when its channel touches SAE, RWL or a node whose
+    voltage steers one of them, so the done flag and SAE_N drive are left out.
+    """
     replica = netlist.subcircuit(circuits, "replica_column")
     cell = netlist.subcircuit(circuits, "replica_cell")
     bitline, wordline = cell.ports[0], cell.ports[1]
@@ -197,7 +201,14 @@ def timer_block(folder, circuits, constants, vdd):
               if model.lower() == "replica_cell" and nodes[cell.ports.index(wordline)].lower() == "rwl"]
     if not active:
         raise SensError("no replica cell is on RWL")
-    devices = instance_devices(circuits, "timer", "xtim")
+    timer = netlist.subcircuit(circuits, "timer")
+    upstream = {"sae", "rwl"}
+    for _ in range(len(timer.devices)):
+        for device in timer.devices:
+            if {device.drain.lower(), device.source.lower()} & upstream and device.gate.lower() not in ("vdd", "vss", "tstart"):
+                upstream.add(device.gate.lower())
+    devices = instance_devices(circuits, "timer", "xtim",
+                               lambda device: bool({device.drain.lower(), device.source.lower()} & upstream))
     for name in active:
         devices += instance_devices(circuits, "replica_cell", f"xrep.{name}", lambda device: device.name in chosen)
     table = perturbations(devices, constants, STEP["timer"])
@@ -215,7 +226,7 @@ def timer_block(folder, circuits, constants, vdd):
     results = session.run()
     if "delay:nominal" not in results:
         raise SensError("the timer session gave no nominal delay")
-    return sensitivities("timer_delay", results["delay:nominal"], results, table), results["delay:nominal"]
+    return sensitivities("delay", "timer_delay", results["delay:nominal"], results, table), results["delay:nominal"]
 
 
 def amp_block(folder, circuits, constants, vdd, split):
@@ -251,27 +262,26 @@ def amp_block(folder, circuits, constants, vdd, split):
     session = Session(folder, "amp", circuit)
     session.add("save v(so) v(sob) v(sae) v(dout)")
 
-    def measure(run, label):
-        set_input(run, 0.0)
-        run.add("tran 5p 3n", f"meas tran vso find v(so) at={fixed:.6e}", f"meas tran vsob find v(sob) at={fixed:.6e}",
+    # each run stops soon after what it measures
+    until = fixed + 50e-12
+
+    def offset_run(run, label, difference):
+        set_input(run, difference)
+        run.add(f"tran 5p {until:.4e}", f"meas tran vso find v(so) at={fixed:.6e}", f"meas tran vsob find v(sob) at={fixed:.6e}",
                 "let q = vso - vsob")
         run.report(f"q:{label}", "q")
         run.add("destroy all")
+
+    def measure(run, label):
+        offset_run(run, label, 0.0)
         set_input(run, split)
-        run.add("tran 5p 3n",
+        run.add(f"tran 10p {start + 2e-9:.4e}",
                 f"meas tran tdout trig v(sae) val={vdd / 2:.4f} rise=1 targ v(dout) val={vdd / 2:.4f} rise=1")
         run.report(f"delay:{label}", "tdout")
         run.add("destroy all")
 
-    def gain_run(run):
-        set_input(run, probe)
-        run.add("tran 5p 3n", f"meas tran vso find v(so) at={fixed:.6e}", f"meas tran vsob find v(sob) at={fixed:.6e}",
-                "let q = vso - vsob")
-        run.report("q:probe", "q")
-        run.add("destroy all")
-
     measure(session, "nominal")
-    gain_run(session)
+    offset_run(session, "probe", probe)
     alter_loop(session, table, measure)
     results = session.run()
     for key in ("q:nominal", "q:probe", "delay:nominal"):
@@ -281,10 +291,8 @@ def amp_block(folder, circuits, constants, vdd, split):
     if gain == 0:
         raise SensError("the amplifier shows no gain at the fixed time")
     # An input offset that raises SO acts like a positive input; the offset is its negative.
-    offset = sensitivities("q", results["q:nominal"], results, table, scale=-1.0 / gain)
-    offset = [estimator.Term("offset", term.device, term.parameter, term.sigma, term.sensitivity) for term in offset]
-    delay = sensitivities("delay", results["delay:nominal"], results, table)
-    delay = [estimator.Term("amp_delay", term.device, term.parameter, term.sigma, term.sensitivity) for term in delay]
+    offset = sensitivities("q", "offset", results["q:nominal"], results, table, scale=-1.0 / gain)
+    delay = sensitivities("delay", "amp_delay", results["delay:nominal"], results, table)
     return offset + delay, -results["q:nominal"] / gain, results["delay:nominal"], fixed - start
 
 

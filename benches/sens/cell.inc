@@ -13,11 +13,11 @@ VTIM   vdd_timer 0 {vdd}
 VSLICE vdd_slice 0 {vdd}
 VLOAD  vdd_load  0 {vdd}
 
-* read phases: row 1 from 2 ns, row 0 from 12 ns
-VPRE pre_in  0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0)
-VEN  en_in   0 pwl(0 0 2.3n 0 2.4n {vdd} 7n {vdd} 7.1n 0 12.3n 0 12.4n {vdd} 17n {vdd} 17.1n 0)
-VS0  sel0_in 0 pwl(0 0 9n 0 9.1n {vdd})
-VS1  sel1_in 0 pwl(0 0 1n 0 1.1n {vdd} 9n {vdd} 9.1n 0)
+* read phases: row 1 from 1 ns, precharge from 6 ns, row 0 from 11 ns
+VPRE pre_in  0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0 11n 0 11.1n {vdd})
+VEN  en_in   0 pwl(0 0 1.3n 0 1.4n {vdd} 6n {vdd} 6.1n 0 11.3n 0 11.4n {vdd})
+VS0  sel0_in 0 pwl(0 0 6n 0 6.1n {vdd})
+VS1  sel1_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 6n {vdd} 6.1n 0)
 
 * drivers built as the sequencer's
 XTIE  hi vdd_bench 0 sg13g2_tiehi

@@ -1,0 +1,162 @@
+=============================
+Trasens design review record
+=============================
+
+1. Scope
+========
+
+The plan of the read path was reviewed before any circuit was drawn, and
+again after a second reading of the plan and the specification. Each finding
+below has a failing case that was worked through by hand or simulated, the
+fix that was taken, and the test or run that now covers it. A finding whose
+part is not built yet names the part that will cover it, and that part stands
+in the pending list.
+
+2. Findings on the plan
+=======================
+
+The table lists the findings of the first review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Address and enable registers on one edge let the old wordline pulse
+       as precharge ends, and TSTART lead the new wordline, so a read could
+       start with split of the wrong sign.
+     - high
+     - Row decoded ahead of 16 one-hot select registers, wordline enable
+       launched through a kit delay cell, every WL and TSTART through one
+       NAND2 and one INV4.
+     - ``rtl/seq.sv``; the column bench prints ``wl_glitch_pct`` (peak of
+       every unselected WL and of RWL before its read) at every corner. The
+       flow's check of the order and of CLK to WL is not built yet.
+   * - R2
+     - Column select unknown after power-up, so the reset test sees X on
+       SEL0_N and SEL1_N.
+     - high
+     - RST_N clears the column register to column 0.
+     - ``make seq_bench`` (``unknown_outputs``), cases power_up_reset,
+       reset_during_read and reset_over_edge.
+   * - R3
+     - Load cells on the sequencer and timer supplies count read current
+       and seven amplifiers twice.
+     - high
+     - Loads are real leaf cells on VDD_LOAD (seven amplifiers, fourteen
+       precharge units, seven muxes) or gate-only kit NMOS (the other cells
+       on each wordline). VDD_LOAD is printed beside the sum.
+     - Energy bench, ``e_load_pj`` printed beside ``e_read_pj``.
+   * - R4
+     - Perturbing every device of the column and timer costs about 24
+       minutes a corner.
+     - high
+     - Only the read cell, the whole timer, the discharge path of the
+       active replica cells, the amplifier and the latch are perturbed, one
+       ngspice session a block.
+     - Sensitivity bench; its run time a corner is recorded in the README.
+   * - R5
+     - The error model compared transistors with transistors, so a fault in
+       the model could not move its figure.
+     - medium
+     - The model predicts the split from the bitline slope and the timer
+       window of block runs.
+     - Not built yet (error model, pending).
+   * - R6
+     - The output latch has no reset, so a first read of its held value
+       gives no clock-to-data time.
+     - medium
+     - One unmeasured read of the opposite value comes first.
+     - Column bench; test ``test_warm_up_read_is_not_measured``.
+   * - R7
+     - The offset budget left out beta, dL and dW, and L of 0.2 um made dL
+       the largest term.
+     - medium
+     - Input-pair L of 0.5 um, w and l perturbed on every device, and the
+       propagated sigma held against the Monte Carlo sigma.
+     - Sensitivity bench (``sigma_os_beta_mv``, ``sigma_os_dl_mv``,
+       ``sigma_os_dw_mv``); the comparison with the offset row is in the
+       README.
+   * - R8
+     - A 1 mV second stage costs most of the slice energy.
+     - medium
+     - The second stage gets its own share of the offset budget, and the
+       integrating nodes count in the slice energy.
+     - Sensitivity bench (``sigma_os_stage2_mv``); energy bench.
+   * - R9
+     - The path from clock to wordline had no margin at the slow corner.
+     - medium
+     - The sequencer gets 1.35 ns, and the flow is to be given the
+       wordline load.
+     - Sensitivity bench (``clk_wl_ns``); the flow's bound is not built
+       yet.
+   * - R10
+     - No corner ran the slow NMOS hot.
+     - medium
+     - ss_hot is one of the five corners; the crossings run outside CI.
+     - The locked corners. The crossing runs of every block are not all
+       done yet (pending).
+   * - R11
+     - A cell flipped after its read by a half-select leaves the data right.
+     - medium
+     - Every run ends by comparing the 32 storage nodes with their start.
+     - Column bench (``cell_flips`` counts in ``read_errors``); test
+       ``test_wrong_read_and_flipped_cell_count``.
+   * - R12
+     - Leakage read while the amplifier's common source still charges.
+     - medium
+     - At least 2 us of idle, and the bench fails when the currents at
+       1 us and 2 us differ by more than 5%.
+     - Leakage bench; tests ``test_leakage_still_settling_fails`` and
+       ``test_settled``.
+
+3. Findings of the second reading
+=================================
+
+The second reading of the plan gave three more cases. Each was checked with
+the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - If each step of the offset search drew new mismatch, the searched
+       sigma would read about 35% low, and the 8 mV row could pass an
+       amplifier that misses it.
+     - high
+     - The search steps the bitline sources by ``alter`` and runs the
+       transient again, with no reset. A run of ngspice 45 with the kit's
+       mismatch library and a fixed seed showed delvto and factuo unchanged
+       through ``alter``, ``alterparam`` and ``reset``.
+     - ``tests/test_mismatch_hold.py``; the search itself is tested on
+       ideal comparators of known offset in
+       ``tests/test_offset_search.py``.
+   * - S2
+     - Sensitivities read at the first stage cannot see the second stage,
+       so the estimate reads low and favours the smallest latch.
+     - high
+     - The offset sensitivity is SO minus SOB at a fixed time early in
+       regeneration, divided by the gain of the same quantity from the
+       input.
+     - Sensitivity bench: ``sigma_os_stage2_mv`` is the second stage's
+       share, and it is not zero.
+   * - S3
+     - The benches simulate the synthesised netlist, while the routed one
+       has a clock tree and resized drivers, so PRE_N against WL and the
+       sequencer's energy are unchecked.
+     - medium
+     - The benches are to take the sequencer from the flow's routed
+       netlist with its extracted wire capacitance.
+     - Not built yet: the OpenROAD flow is pending, and this rule is part
+       of its description there.

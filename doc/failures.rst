@@ -1,0 +1,100 @@
+===========================
+Trasens design failure log
+===========================
+
+Each entry gives what failed, its cause, and the fix or the next attempt.
+Attempts at a limit of the specification are numbered, so that a limit
+missed three times is visible as such.
+
+1. Sequencer
+============
+
+1.1 Clock-gating cell without reset
+-----------------------------------
+
+The first sequencer gated the clock with the kit's ``sg13g2_lgcp_1``, which
+has no reset. Releasing RST_N while CLK was high and the latch still held
+REN=1 raised PRE_N and pulsed TSTART in the middle of a cycle. The case was
+found by reading the netlist. Fix: a resettable latch (``sg13g2_dllr_1``,
+open while CLK is low) followed by an AND gate. The Icarus case
+reset_during_read fails (12 failures, 60 unknown outputs) on a copy with the
+latch's reset tied high.
+
+1.2 TDONE must fall before the next edge
+----------------------------------------
+
+A drive run with TDONE held past the next rising edge kept the wordline
+enable cleared, and CLK to WL grew from 0.68 to 1.47 ns at tt. TDONE clears
+the enable directly, so the timer must drop TDONE during precharge. The
+timer takes TDONE from SAE, which falls once RBL is precharged again (0.3 to
+0.7 ns after PRE_N falls).
+
+2. Bitcell and timer
+====================
+
+2.1 First timer too slow
+------------------------
+
+With k = 3 and a detector of 0.6/0.3 um NMOS and 1.2/0.3 um PMOS, WL to SAE
+was 0.64 ns at ss_hot against a budget of 0.6 ns, because RBL was already at
+0.17 V when the detector crossed mid-rail. Fix: a 2.4/0.2 um PMOS in the
+detector, a 1 um predriver NMOS, a 5 um SAE pull-up and k = 4, which give
+0.454 ns at ss_hot in the timer's block bench.
+
+3. Sense amplifier and output latch
+===================================
+
+3.1 Offset that followed the latch state
+----------------------------------------
+
+With the NOR latch's inputs straight on SO and SOB, the latch's Miller load
+depended on its state, and the amplifier showed 13 mV of systematic offset
+that followed the previous read. Fix: one inverter of fixed state on each
+side ahead of the NORs. The nominal offset is now 0.04 mV.
+
+3.2 Offset sigma, attempt 1
+---------------------------
+
+The first cut gave an offset sigma of 8.43 mV at tt over 30 fixed-seed
+samples (hand runs with an earlier SAE_N load: 6.0 ss_cold, 8.5 ss_hot,
+13.9 ff_hot, 9.2 sf_hot) against the limit of 8 mV. Cause: the second stage
+dominates. The inputs sit at VDD, so the input pair leaves saturation before
+DI reaches the threshold of the output reset devices, and the first stage
+gains only 1 to 2 at the trip point. An 8 um by 0.13 um second-stage tail
+gave about 6 mV for the second stage but 104 nA of leakage, and delaying
+SAE_N by 150 ps changed nothing. Next attempt: more first-stage gain at the
+trip point and larger second-stage devices.
+
+4. Whole read path
+==================
+
+4.1 Column leakage, attempt 1
+-----------------------------
+
+The leakage bench gave 249 nA at ff_hot against the limit of 40 nA. A run
+with split supplies gave 42 nA in the 16 cells, 28 nA through the precharge
+devices (the bitline leakage of the same cells), 104 nA in the amplifier and
+75 nA in the latch. The cells alone are over the limit. At ff, 1.32 V and
+125 C an off sg13_lv NMOS leaks at least 1.7 nA at any width, narrow devices
+leak more per um below 0.2 um, and longer channels leak more. A 6T cell holds
+two such NMOS off at full drain voltage (the access device on the 0 side and
+the pull-down on the 1 side). Pull-downs of 0.2 to 0.3 um and pull-up L from
+0.13 to 0.5 um gave at best 3.95 nA a cell, at a cell ratio of 1. The cell
+was kept at 4.33 nA with a cell ratio of 1.5 for read stability. The
+amplifier and latch leak through their minimum-length clocked devices.
+Next attempt: longer or stacked off devices in the amplifier and latch. The
+cells need an architectural change (floating or lowered bitlines in idle, or
+a raised array VSS in idle), which needs its own review.
+
+4.2 Read energy, attempt 1
+--------------------------
+
+The energy bench gave 2.94 pJ against the limit of 2.5 pJ (sequencer 0.95,
+timer 0.36, eight slices 1.62). The slice takes 0.20 pJ against a budget of
+0.12 pJ. The whole-circuit run shows why: once SAE fires, the input pair's
+gate capacitance drags both data lines down (DL from 0.8 to 0.27 V and DLB
+from 1.23 to 0.72 V within 0.5 ns at tt), and the column mux is still on,
+so the selected bitlines are discharged far below the read split and
+recharged in the next precharge. The split at SAE is also 416 mV at tt,
+four times what the sensing margin needs, so the timer fires later than it
+must. Next attempt: less kickback from the amplifier and an earlier SAE.
