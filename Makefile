@@ -7,6 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/trasens.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
+JOBS    ?= $(shell nproc)
 
 .PHONY: all column sens synth stimulus requirements test check
 
@@ -50,5 +51,5 @@ test: $(STAMP)
 
 check: $(STAMP) synth stimulus
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status

@@ -150,7 +150,9 @@ the shortest run that could show it.
        regeneration, divided by the gain of the same quantity from the
        input.
      - Sensitivity bench: ``sigma_os_stage2_mv`` is the second stage's
-       share, and it is not zero.
+       share. In the README's run A it is 5.46 of 6.49 mV at tt, and the
+       propagated sigma lies within 9% of the offset row's 30 samples at
+       every corner.
    * - S3
      - The benches simulate the synthesised netlist, while the routed one
        has a clock tree and resized drivers, so PRE_N against WL and the

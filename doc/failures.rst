@@ -65,6 +65,21 @@ gave about 6 mV for the second stage but 104 nA of leakage, and delaying
 SAE_N by 150 ps changed nothing. Next attempt: more first-stage gain at the
 trip point and larger second-stage devices.
 
+3.3 Offset sigma, attempt 2
+---------------------------
+
+Larger second-stage devices (tail 8/0.3 um with four fingers, latch PMOS
+6/0.3 um and latch NMOS 3.3/0.5 um, each with two fingers) brought the
+offset sigma at tt to 6.48 mV over the 30 fixed-seed samples of the offset
+bench, against the limit of 8 mV, but it stayed at 11.08 mV at ff_hot (one
+bench run a corner). Cause at ff_hot: the first stage integrates DI for a
+short time at a high tail current, so its gain at the trip point is about
+(gm/I) times the voltage drop it allows, near 2, with the input pair at VDD
+and a large overdrive. The second stage's offset is then divided by 2 only.
+Next attempt: a lower first-stage tail current (a longer or narrower tail)
+and a larger DI load, so that the first stage gains more before the second
+stage trips.
+
 4. Whole read path
 ==================
 
@@ -86,6 +101,10 @@ Next attempt: longer or stacked off devices in the amplifier and latch. The
 cells need an architectural change (floating or lowered bitlines in idle, or
 a raised array VSS in idle), which needs its own review.
 
+With the amplifier of offset attempt 2 (section 3.3), whose second-stage
+devices have L of 0.3 and 0.5 um, the bench gives 166 nA at ff_hot in the
+README's run A. No leakage attempt has been made since attempt 1.
+
 4.2 Read energy, attempt 1
 --------------------------
 
@@ -98,3 +117,11 @@ so the selected bitlines are discharged far below the read split and
 recharged in the next precharge. The split at SAE is also 416 mV at tt,
 four times what the sensing margin needs, so the timer fires later than it
 must. Next attempt: less kickback from the amplifier and an earlier SAE.
+
+Offset attempt 2 (section 3.3) raised the figure to 4.25 pJ in the README's
+run A (sequencer 0.95, timer 0.51, eight slices 2.79 pJ): the larger
+second-stage tail and latch add gate charge on SAE_N, SO and SOB in each of
+the eight amplifiers, and the timer's SAE_N driver drives the larger tails.
+This was a trade of energy for offset, not an energy attempt. The sizing is
+to be taken from the front of energy against global Cpk, which is not built
+yet.

@@ -69,11 +69,74 @@ cparasitic capacitors at 0.2 fF/um, estimated from a floorplan with a 2.4 by
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads: no
+block is drawn or extracted yet, so no figure is an extracted one, and the
+error model does not exist yet, so none is a model figure. All come from one
+run, named run A here: `signoff run signoff/trasens.toml -j 6` on commit
+432df67, 2026-12-25, 11:18 to 11:42 UTC, with fixed mismatch seeds. The
+CI wall time is from run B, `.ci/run` on a clean clone (last table).
+
+| row of the specification | limit | figure (run A, schematic) | status |
+|---|---|---|---|
+| read_typical: bits read wrong, both patterns, tt | 0 | 0 | met |
+| read_every_corner: bits read wrong, both patterns | 0 at every corner | 0 at all five corners | met |
+| clock_to_data: clock to valid data, worst read | 3.5 ns | 2.44 ns at ss_hot (tt 1.53, ss_cold 2.41, sf_hot 2.01, ff_hot 1.18) | met on the schematic; the row asks for the extracted core, which is not drawn yet |
+| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | tt 6.48, ss_cold 4.69, ss_hot 6.67, ff_hot 11.08, sf_hot 7.34 mV | **unmet** at ff_hot (attempt 2 of 3); schematic, the row asks for the extracted amplifier |
+| margin_cpk: sensing-margin Cpk | 1.5 at every corner | 5.99 at sf_hot (tt 7.79, ss_cold 6.73, ss_hot 6.26, ff_hot 8.00) | met |
+| model_margin: model margin against transistors | 15% | none: the error model is not built | **unmet**, pending |
+| read_energy: energy per 8-bit read, tt | 2.5 pJ | 4.25 pJ (sequencer 0.95, timer 0.51, eight slices 2.79; loads on VDD_LOAD 2.47 pJ, outside the sum) | **unmet** (attempt 1 of 3) |
+| leakage: one column with periphery, ff_hot | 40 nA | 166 nA | **unmet** (attempt 1 of 3) |
+| sequencer_bench: failures against the reference model | 0 | 0 | met |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | met |
+| sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | none: the OpenROAD flow is not built | **unmet**, pending |
+| stretch: offset sigma | 5 mV | 11.08 mV at ff_hot | missed (gates nothing) |
+| stretch: sensing-margin Cpk at the worst corner | 2.0 | 5.99 at sf_hot | met on the schematic |
+
+The column bench of run A also shows, at every corner, no unselected
+wordline or replica wordline above 0.17% of VDD (tt 0.14%) and no cell
+flipped over the run (`cell_flips = 0`).
+
+| run time | figure |
+|---|---|
+| spec check of run A, 6 jobs | 1419 s |
+| longest bench of run A | sens at tt, 617 s (column at one corner and pattern: 389 to 443 s) |
+| CI wall time, run B (`.ci/run`, clean clone, empty HOME) | CI_WALL |
 
 ## 4. Yield by sensitivities
 
-SENS_SECTION
+`python3 -m trasens.sens` (the sens bench, `make sens CORNER=...`) moves
+delvto, factuo, w and l of each device that can move a figure, one device and
+parameter at a time on the kit's PSP instance, in one ngspice session a
+block: the read cell, the timer and the active replica cells, the sense
+amplifier and the output latch. Each sigma is read from the kit's mismatch
+library. `trasens/estimator.py` propagates the variances over these
+sensitivities and gives Cp and Cpk for each figure, the global Cpk as their
+minimum, and a failure rate from it.
+
+The amplifier's sensitivities are read from SO minus SOB at a fixed time
+early in regeneration, divided by the gain of that quantity from the input,
+so that a shift in the second stage counts as much as it moves the decision
+(`sigma_os_stage2_mv`). The sensing margin is the mean bitline split at
+sense enable over three times the root-sum-square of offset sigma, timer
+spread times bitline slope, and the read cell's own spread.
+
+The table compares, at each corner of run A, the propagated offset sigma
+with the Monte Carlo sigma of the offset row (30 fixed-seed samples), both
+from the schematic.
+
+| corner | propagated sigma_os | of which first stage | second stage | latch | offset row, 30 samples | split at SAE | slope | timer sigma | margin Cpk |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.49 mV | 3.50 | 5.46 | 0.27 | 6.48 mV | 416 mV | 1494 mV/ns | 3.49 ps | 7.79 |
+| ss_cold | 4.30 mV | 3.02 | 3.07 | 0.09 | 4.69 mV | 344 mV | 640 mV/ns | 8.41 ps | 6.73 |
+| ss_hot | 6.83 mV | 3.41 | 5.92 | 0.25 | 6.67 mV | 349 mV | 721 mV/ns | 6.93 ps | 6.26 |
+| ff_hot | 11.20 mV | 4.45 | 10.27 | 0.47 | 11.08 mV | 461 mV | 2333 mV/ns | 2.29 ps | 8.00 |
+| sf_hot | 7.44 mV | 3.58 | 6.51 | 0.27 | 7.34 mV | 350 mV | 950 mV/ns | 5.46 ps | 5.99 |
+
+By parameter at tt the propagated offset splits into 5.43 mV from threshold
+(delvto), 1.38 mV from mobility (factuo), 3.19 mV from length and 0.71 mV
+from width. The propagated and sampled sigmas agree within 9% at every
+corner (worst ss_cold, 4.30 against 4.69 mV); 30 samples give a sigma to
+about 13% at one standard error, so the difference is within sampling.
 
 ## 5. Running
 
@@ -86,7 +149,7 @@ The Makefile runs the project from a clone.
 | `make column` | the whole read path reading the checkerboard and its inverse at tt |
 | `make sens CORNER=ss_hot` | one corner's sensitivities, sigmas and Cpk |
 | `make test` | the pytest tests of the estimator and the measurements |
-| `make check` | installs the Python requirements on first use, then pytest, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | installs the Python requirements on first use, then pytest, `signoff run -j JOBS` (default: every core) on each configuration in `signoff/`, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the project uses and calls
 `make check`.
