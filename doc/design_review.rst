@@ -149,8 +149,9 @@ the shortest run that could show it.
      - The offset sensitivity is SO minus SOB at a fixed time early in
        regeneration, divided by the gain of the same quantity from the
        input.
-     - Sensitivity bench: ``sigma_os_stage2_mv`` is the second stage's
-       share. In the README's run A it is 5.46 of 6.49 mV at tt, and the
+     - The project's row ``offset_sees_stage2`` in the sign-off
+       configuration holds ``sigma_os_stage2_mv``, the second stage's
+       share, to at least 0.1 mV at every corner. In the README's run A it is 5.46 of 6.49 mV at tt, and the
        propagated sigma lies within 9% of the offset row's 30 samples at
        every corner.
    * - S3

@@ -89,6 +89,7 @@ CI wall time is from run B, `.ci/run` on a clean clone (last table).
 | sequencer_bench: failures against the reference model | 0 | 0 | met |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | met |
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | none: the OpenROAD flow is not built | **unmet**, pending |
+| offset_sees_stage2 (the project's own row): second stage's share of the propagated offset sigma | at least 0.1 mV at every corner | tt 5.46, ss_cold 3.07, ss_hot 5.92, ff_hot 10.27, sf_hot 6.51 mV (sens bench of run A; the row was added after it) | met |
 | stretch: offset sigma | 5 mV | 11.08 mV at ff_hot | missed (gates nothing) |
 | stretch: sensing-margin Cpk at the worst corner | 2.0 | 5.99 at sf_hot | met on the schematic |
 
