@@ -125,3 +125,20 @@ the eight amplifiers, and the timer's SAE_N driver drives the larger tails.
 This was a trade of energy for offset, not an energy attempt. The sizing is
 to be taken from the front of energy against global Cpk, which is not built
 yet.
+
+5. Sign-off runs
+================
+
+5.1 Sensitivity bench past its time-out
+---------------------------------------
+
+A clean-clone CI run of commit 92462c6 with one job on each of eight cores
+ended SIGNOFF FAIL: the sensitivity bench had not finished after the 20
+minutes that the configuration gave it at tt and ss_cold, so margin_cpk
+and offset_sees_stage2 had no value there. The three corners that finished
+took 1175 to 1179 s, against 565 to 617 s in run A with six jobs: every
+ngspice run went at about half speed on the loaded machine (a column bench
+took 844 to 951 s against 389 to 443 s). Cause: a time-out set at twice one
+run's time on a lightly loaded machine. Fix: 45 minutes for the bench, with
+the reason beside it in the configuration; the figures are unchanged, and
+run B in the README passed with the longest corner at 1104 s.

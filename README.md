@@ -73,8 +73,10 @@ Every figure below is from the schematic with estimated wire loads: no
 block is drawn or extracted yet, so no figure is an extracted one, and the
 error model does not exist yet, so none is a model figure. All come from one
 run, named run A here: `signoff run signoff/trasens.toml -j 6` on commit
-432df67, 2026-12-25, 11:18 to 11:42 UTC, with fixed mismatch seeds. The
-CI wall time is from run B, `.ci/run` on a clean clone (last table).
+432df67, 2026-12-25, 11:18 to 11:42 UTC, with fixed mismatch seeds. Run
+B is `.ci/run` on a clean clone of commit 6331dda with an empty HOME,
+2026-12-25, 12:34 to 13:11 UTC: it ended SIGNOFF OPEN and printed every
+figure of this table as run A did, to the digits shown.
 
 | row of the specification | limit | figure (run A, schematic) | status |
 |---|---|---|---|
@@ -89,7 +91,7 @@ CI wall time is from run B, `.ci/run` on a clean clone (last table).
 | sequencer_bench: failures against the reference model | 0 | 0 | met |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | met |
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | none: the OpenROAD flow is not built | **unmet**, pending |
-| offset_sees_stage2 (the project's own row): second stage's share of the propagated offset sigma | at least 0.1 mV at every corner | tt 5.46, ss_cold 3.07, ss_hot 5.92, ff_hot 10.27, sf_hot 6.51 mV (sens bench of run A; the row was added after it) | met |
+| offset_sees_stage2 (the project's own row): second stage's share of the propagated offset sigma | at least 0.1 mV at every corner | tt 5.46, ss_cold 3.07, ss_hot 5.92, ff_hot 10.27, sf_hot 6.51 mV (sens bench of runs A and B; the row was added after run A, and run B judged it) | met |
 | stretch: offset sigma | 5 mV | 11.08 mV at ff_hot | missed (gates nothing) |
 | stretch: sensing-margin Cpk at the worst corner | 2.0 | 5.99 at sf_hot | met on the schematic |
 
@@ -101,7 +103,9 @@ flipped over the run (`cell_flips = 0`).
 |---|---|
 | spec check of run A, 6 jobs | 1419 s |
 | longest bench of run A | sens at tt, 617 s (column at one corner and pattern: 389 to 443 s) |
-| CI wall time, run B (`.ci/run`, clean clone, empty HOME) | CI_WALL |
+| spec check of run B, 8 jobs | 2184 s |
+| longest bench of run B | sens at ss_cold, 1104 s (sens 1032 to 1104 s a corner; column 746 to 843 s a corner and pattern) |
+| CI wall time, run B (`.ci/run`, clean clone, empty HOME) | 2189 s |
 
 ## 4. Yield by sensitivities
 
