@@ -1,6 +1,6 @@
-amp.sp  sense amplifier delay, energy and idle current
+Trasens sense amplifier delay, energy and idle current
 * ==========================================================================
-* amp.sp  sense amplifier delay, energy and leakage
+* amp.sp  sense amplifier delay, energy and idle current
 * ==========================================================================
 
 .lib cornerMOSlv.lib mos_tt
@@ -40,32 +40,6 @@ VBLB BLBS 0 pwl(0 {vdd}
 +  0.5n {vdd} 1.5n {vdd-split} 3n {vdd-split} 3.1n {vdd}
 +  20.5n {vdd} 21.5n {vdd-split} 23n {vdd-split} 23.1n {vdd})
 
-* source impedance, about 1 kOhm
-XRBL0  BLS  BL0  VSS rppd w=0.5u l=2u
-XRBLB0 BLBS BLB0 VSS rppd w=0.5u l=2u
-XRBL1  VDD  BL1  VSS rppd w=0.5u l=2u
-XRBLB1 VDD  BLB1 VSS rppd w=0.5u l=2u
-
-* bitline loads, 16 cells and 61 um at 0.2 fF/um plus junctions
-XCBL0  BL0  VSS cparasitic c=20f
-XCBLB0 BLB0 VSS cparasitic c=20f
-XCBL1  BL1  VSS cparasitic c=20f
-XCBLB1 BLB1 VSS cparasitic c=20f
-
-* --------------------------------------------------------------------------
-* Column mux, column 0 selected
-* --------------------------------------------------------------------------
-
-VSEL0 SEL0_IN 0 0
-VSEL1 SEL1_IN 0 {vdd}
-XBSEL0 SEL0_N SEL0_IN VDD VSS sg13g2_buf_2
-XBSEL1 SEL1_N SEL1_IN VDD VSS sg13g2_buf_2
-XMUX BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N DL DLB VDD colmux
-
-* data lines, 10 um at 0.2 fF/um
-XCDL  DL  VSS cparasitic c=2f
-XCDLB DLB VSS cparasitic c=2f
-
 * --------------------------------------------------------------------------
 * Sense enable
 * --------------------------------------------------------------------------
@@ -77,29 +51,12 @@ VSAE  SAE_IN  0 pwl(0 0
 VSAEN SAEN_IN 0 pwl(0 {vdd}
 +  2n {vdd} 2.1n 0  6n 0  6.1n {vdd}  12n {vdd} 12.1n 0 16n 0 16.1n {vdd}
 + 22n {vdd} 22.1n 0 26n 0 26.1n {vdd}  32n {vdd} 32.1n 0 36n 0 36.1n {vdd})
-XBSAE  SAE   SAE_IN  VDD VSS sg13g2_buf_4
-XBSAEN SAE_N SAEN_IN VDD VSS sg13g2_buf_4
-
-* seven more amplifiers on the drivers, as gates of the same area
-XMLT  VSS SAE   VSS VSS sg13_lv_nmos w=7u    l=0.13u ng=7
-XMLR  VLD SAE   VLD VLD sg13_lv_pmos w=4.2u  l=0.13u ng=14
-XMLS  VLD SAE_N VLD VLD sg13_lv_pmos w=56u   l=0.3u  ng=28
-
-* enable wires, 8 amplifiers at 4.8 um pitch
-XCSAE  SAE   VSS cparasitic c=8f
-XCSAEN SAE_N VSS cparasitic c=8f
 
 * --------------------------------------------------------------------------
-* Amplifier, latch and flip-flop load
+* Mux, loads, drivers, amplifier and latch, on VAMP
 * --------------------------------------------------------------------------
 
-XSA  DL DLB SAE SAE_N SO SOB VAMP VSS sense_amp
-XOL  SO SOB DOUT VAMP VSS outlatch
-
-* DOUT wire, 20 um at 0.2 fF/um
-XCDOUT DOUT VSS cparasitic c=4f
-VCLK CLK 0 0
-XFF  Q CLK DOUT VDD VDD VSS sg13g2_dfrbpq_1
+.include amp_load.inc
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-offset.sp  sense amplifier input offset by binary search
+Trasens sense amplifier input offset search
 * ==========================================================================
 * offset.sp  sense amplifier input offset search
 * ==========================================================================

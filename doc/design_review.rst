@@ -151,9 +151,10 @@ the shortest run that could show it.
        input.
      - The project's row ``offset_sees_stage2`` in the sign-off
        configuration holds ``sigma_os_stage2_mv``, the second stage's
-       share, to at least 0.1 mV at every corner. In the README's run A it is 5.46 of 6.49 mV at tt, and the
-       propagated sigma lies within 9% of the offset row's 30 samples at
-       every corner.
+       share, to at least 0.1 mV at every corner. In the README's runs A
+       and B (schematic) it is 5.46 of 6.49 mV at tt, and the propagated
+       sigma lies within 9% of the offset row's 30 samples at every
+       corner.
    * - S3
      - The benches simulate the synthesised netlist, while the routed one
        has a clock tree and resized drivers, so PRE_N against WL and the
