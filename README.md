@@ -76,7 +76,11 @@ run, named run A here: `signoff run signoff/trasens.toml -j 6` on commit
 432df67, 2026-12-25, 11:18 to 11:42 UTC, with fixed mismatch seeds. Run
 B is `.ci/run` on a clean clone of commit 6331dda with an empty HOME,
 2026-12-25, 12:34 to 13:11 UTC: it ended SIGNOFF OPEN and printed every
-figure of this table as run A did, to the digits shown.
+figure of this table as run A did, to the digits shown. Run D is the same
+on commit e8a3a8b, after the amplifier and offset benches came to share one
+load netlist, 13:32 to 14:07 UTC: SIGNOFF OPEN, with the same figures to
+the digits shown. (Run C is a rerun of the first committed cut, named in
+the design failure log.)
 
 | row of the specification | limit | figure (run A, schematic) | status |
 |---|---|---|---|
@@ -106,6 +110,9 @@ flipped over the run (`cell_flips = 0`).
 | spec check of run B, 8 jobs | 2184 s |
 | longest bench of run B | sens at ss_cold, 1104 s (sens 1032 to 1104 s a corner; column 746 to 843 s a corner and pattern) |
 | CI wall time, run B (`.ci/run`, clean clone, empty HOME) | 2189 s |
+| spec check of run D, 8 jobs | 2066 s |
+| longest bench of run D | sens at ss_cold, 997 s (sens 930 to 997 s a corner) |
+| CI wall time, run D (`.ci/run`, clean clone, empty HOME) | 2071 s |
 
 ## 4. Yield by sensitivities
 
