@@ -9,22 +9,27 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 JOBS    ?= $(shell nproc)
 
-.PHONY: all column sens synth stimulus requirements test check
+.PHONY: all column cell sens crossings synth stimulus requirements test check
 
 all: synth stimulus
 
 include mk/seq.mk
+include mk/layout.mk
 
 # --------------------------------------------------------------------------
 # Generated netlists and stimulus
 # --------------------------------------------------------------------------
 
 STIMULUS := benches/column_stimulus.inc benches/energy_stimulus.inc benches/sens_stimulus.inc
+SLEEP    := benches/array_load.inc benches/pair_contents.inc benches/array_nodes.inc benches/wake_stimulus.inc
 
-stimulus: $(STIMULUS)
+stimulus: $(STIMULUS) $(SLEEP)
 
 $(STIMULUS) &: benches/gen_stimulus.py trasens/readorder.py
 	$(PYTHON) benches/gen_stimulus.py
+
+$(SLEEP) &: benches/gen_sleep.py benches/gen_stimulus.py trasens/readorder.py trasens/wake.py
+	$(PYTHON) benches/gen_sleep.py
 
 # --------------------------------------------------------------------------
 # Benches
@@ -35,6 +40,23 @@ column: synth stimulus
 
 sens: synth $(STAMP)
 	signoff sim $(CONFIG) sens --corner $(CORNER)
+
+# The bitcell's read current, read bump and idle leakage: no row holds them,
+# so signoff prints them only when asked.
+cell:
+	signoff sim $(CONFIG) cell --corner $(CORNER)
+
+# Each block's shortest bench and the column where the specification's
+# ranges cross, one run folder a bench and corner, outside CI. A run that
+# prints no figure fails the target.
+CROSS_CORNERS := fs_cold ff_cold ff_low_hot ss_bcs ff_wcs
+CROSS_BENCHES := cell offset leakage retention column
+
+crossings: synth stimulus
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
+	  > build/crossings/$$0_$$1.log 2>&1; grep "^$$0 $$1" build/crossings/$$0_$$1.log || { echo "$$0 $$1: no figures"; exit 1; }'
 
 # --------------------------------------------------------------------------
 # Checks
@@ -49,7 +71,7 @@ requirements: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-check: $(STAMP) synth stimulus
+check: $(STAMP) synth stimulus layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status

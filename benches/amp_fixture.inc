@@ -1,9 +1,10 @@
 * ==========================================================================
-* amp_fixture.inc  amplifier with its mux, loads and latch, static inputs
+* amp_fixture.inc  amplifier with its timer and loads, static inputs
 * ==========================================================================
 * The offset bench and the sensitivity bench's amplifier session. The
-* search moves VBL and VBLB by alter, behind about 1 kOhm of rppd; SAE
-* rises once, at 1 ns.
+* search moves VBL and VBLB by alter, behind about 1 kOhm of rppd.
+* Precharge ends at 0.5 ns and the enable rises at 1 ns; the timer fires
+* SAE about half a nanosecond later.
 
 VDD  VDD  0 {vdd}
 VSS  VSS  0 0
@@ -12,8 +13,8 @@ VLD  VLD  0 {vdd}
 VBL  BLS  0 {vdd}
 VBLB BLBS 0 {vdd}
 
-VSAE  SAE_IN  0 pwl(0 0       1n 0       1.1n {vdd})
-VSAEN SAEN_IN 0 pwl(0 {vdd}   1n {vdd}   1.1n 0)
+VPRE PRE_IN 0 pwl(0 0 0.5n 0 0.6n {vdd})
+VEN  EN_IN  0 pwl(0 0 1n   0 1.1n {vdd})
 
 .include amp_load.inc
 

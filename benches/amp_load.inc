@@ -1,10 +1,14 @@
 * ==========================================================================
-* amp_load.inc  amplifier with its mux, loads, drivers and latch
+* amp_load.inc  amplifier with its mux, timer, loads and latch
 * ==========================================================================
-* Shared by the amplifier's block bench and the offset fixture. The deck
-* that includes it gives the sources: VDD, VSS, VLD (the loads' wells),
-* VAMP (the amplifier and its latch), BLS and BLBS (the bitline drives)
-* and SAE_IN and SAEN_IN (the sense enables).
+* Shared by the offset bench and the sensitivity bench's amplifier session.
+* The deck that includes it gives the sources: VDD, VSS, VLD (the load
+* amplifiers), VAMP (the amplifier and its latch), BLS and BLBS (the
+* bitline drives), PRE_IN and EN_IN (precharge and wordline enable).
+* SAE and SAE_N come from the real timer and ISO from the latch, so the mux
+* opens after the decision as it does in the column.
+
+.include ../top/replica_column.sp
 
 * --------------------------------------------------------------------------
 * Bitlines
@@ -26,38 +30,64 @@ XCBLB1 BLB1 VSS cparasitic c=20f
 * Column mux, column 0 selected
 * --------------------------------------------------------------------------
 
-VSEL0 SEL0_IN 0 0
-VSEL1 SEL1_IN 0 {vdd}
-XBSEL0 SEL0_N SEL0_IN VDD VSS sg13g2_buf_2
-XBSEL1 SEL1_N SEL1_IN VDD VSS sg13g2_buf_2
-XMUX BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N DL DLB VDD colmux
+XTIE  HI VDD VSS sg13g2_tiehi
+XTLO  LO VDD VSS sg13g2_tielo
+XBSEL0 SEL0_N LO VDD VSS sg13g2_buf_4
+XBSEL1 SEL1_N HI VDD VSS sg13g2_buf_4
+XMUX BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N ISO DL DLB VDD colmux
 
 * data lines, 10 um at 0.2 fF/um
 XCDL  DL  VSS cparasitic c=2f
 XCDLB DLB VSS cparasitic c=2f
 
 * --------------------------------------------------------------------------
-* Sense enable drivers
+* Timer, driven as the sequencer drives it
 * --------------------------------------------------------------------------
 
-XBSAE  SAE   SAE_IN  VDD VSS sg13g2_buf_4
-XBSAEN SAE_N SAEN_IN VDD VSS sg13g2_buf_4
+XPRE  PRE_N PRE_IN VDD VSS sg13g2_buf_8
+XTSG  TSTART_N HI EN_IN VDD VSS sg13g2_nand2_1
+XTSD  TSTART TSTART_N TDONE VDD VSS sg13g2_nor2_2
+XREP  RBL RWL VDD VSS VSS replica_column
+XTIM  TSTART PRE_N RWL RBL SAE SAE_N TDONE VDD VSS timer
 
-* seven more amplifiers on the drivers, as gates of the same area
-XMLT  VSS SAE   VSS VSS sg13_lv_nmos w=7u    l=0.13u ng=7
-XMLR  VLD SAE   VLD VLD sg13_lv_pmos w=4.2u  l=0.13u ng=14
-XMLS  VLD SAE_N VLD VLD sg13_lv_pmos w=56u   l=0.3u  ng=28
+* TSTART carries a wordline's wire, TDONE seventeen last gates
+XCTST  TSTART VSS cparasitic c=7.6f
+XTDL   VSS TDONE VSS VSS sg13_lv_nmos w=25u l=0.13u ng=16
+XTDP   VDD TDONE VDD VDD sg13_lv_pmos w=38u l=0.13u ng=16
+XCTDN  TDONE VSS cparasitic c=16f
 
-* enable wires, 8 amplifiers at 4.8 um pitch
-XCSAE  SAE   VSS cparasitic c=8f
-XCSAEN SAE_N VSS cparasitic c=8f
+* --------------------------------------------------------------------------
+* Seven more amplifiers and muxes on the timer's lines
+* --------------------------------------------------------------------------
+
+XSAL1 VLD VLD SAE SAE_N SOL1 SOBL1 VLD VSS sense_amp
+XSAL2 VLD VLD SAE SAE_N SOL2 SOBL2 VLD VSS sense_amp
+XSAL3 VLD VLD SAE SAE_N SOL3 SOBL3 VLD VSS sense_amp
+XSAL4 VLD VLD SAE SAE_N SOL4 SOBL4 VLD VSS sense_amp
+XSAL5 VLD VLD SAE SAE_N SOL5 SOBL5 VLD VSS sense_amp
+XSAL6 VLD VLD SAE SAE_N SOL6 SOBL6 VLD VSS sense_amp
+XSAL7 VLD VLD SAE SAE_N SOL7 SOBL7 VLD VSS sense_amp
+XMXL1 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
+XMXL2 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
+XMXL3 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
+XMXL4 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
+XMXL5 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
+XMXL6 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
+XMXL7 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
+
+* enable wires, 38 um at 0.2 fF/um
+XCSAE  SAE   VSS cparasitic c=7.6f
+XCSAEN SAE_N VSS cparasitic c=7.6f
+
+* isolation wire, 10 um back from the latch
+XCISO  ISO   VSS cparasitic c=2f
 
 * --------------------------------------------------------------------------
 * Amplifier, latch and flip-flop load
 * --------------------------------------------------------------------------
 
 XSA  DL DLB SAE SAE_N SO SOB VAMP VSS sense_amp
-XOL  SO SOB DOUT VAMP VSS outlatch
+XOL  SO SOB DOUT ISO VAMP VSS outlatch
 
 * DOUT wire, 20 um at 0.2 fF/um
 XCDOUT DOUT VSS cparasitic c=4f

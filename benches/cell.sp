@@ -24,7 +24,7 @@ VBBR bbr  0 {vdd}
 VSSR vssr 0 0
 VWIN wl_in 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0)
 XBWL wlr wl_in vddr 0 sg13g2_buf_2
-XREAD blr bbr wlr vddr vssr bitcell
+XREAD blr bbr wlr vddr vssr 0 bitcell
 .ic v(xread.q)=0
 
 * --------------------------------------------------------------------------
@@ -35,7 +35,7 @@ VDDI vddi 0 {vdd}
 VBLI bli  0 {vdd}
 VBBI bbi  0 {vdd}
 VSSI vssi 0 0
-XIDLE bli bbi 0 vddi vssi bitcell
+XIDLE bli bbi 0 vddi vssi 0 bitcell
 .ic v(xidle.q)=0
 
 * --------------------------------------------------------------------------

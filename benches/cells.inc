@@ -9,4 +9,5 @@
 .include ../cells/sense_amp.sp
 .include ../cells/outlatch.sp
 .include ../cells/timer.sp
+.include ../cells/array_sleep.sp
 .include ../build/seq.spice

@@ -28,8 +28,17 @@ Trasens read energy per 8-bit access
 * sequencer and timer once, eight slices for the eight bits
 .meas tran e_seq_pj    param='-q_seq*vdd/4*1e12'
 .meas tran e_timer_pj  param='-q_timer*vdd/4*1e12'
-.meas tran e_slices_pj param='-8*q_slice*vdd/4*1e12'
+.meas tran e_slice_pj  param='-q_slice*vdd/4*1e12'
+.meas tran e_slices_pj param='8*e_slice_pj'
 .meas tran e_read_pj   param='e_seq_pj+e_timer_pj+e_slices_pj'
 .meas tran e_load_pj   param='-q_load*vdd/4*1e12'
+
+* one wake-up, from REN rising in the low half to just before the first
+* edge, with VSSA starting at the clamp's level
+.meas tran qw_seq   integ i(vseq)   from=5n to=9.5n
+.meas tran qw_timer integ i(vtim)   from=5n to=9.5n
+.meas tran qw_slice integ i(vslice) from=5n to=9.5n
+.meas tran q_wake_fc param='-(qw_seq+qw_timer+qw_slice)*1e15'
+.meas tran e_wake_pj param='q_wake_fc*vdd*1e-3'
 
 .end

@@ -1,6 +1,6 @@
-Trasens column leakage, wordlines low
+Trasens column leakage asleep, array source on the clamp
 * ==========================================================================
-* leakage.sp  idle current of one column and its periphery
+* leakage.sp  idle current of one column and its periphery, asleep
 * ==========================================================================
 
 .lib cornerMOSlv.lib mos_ff
@@ -10,59 +10,93 @@ Trasens column leakage, wordlines low
 
 * blocks
 .include ../cells/bitcell.sp
+.include ../cells/replica_cell.sp
 .include ../cells/precharge.sp
 .include ../cells/colmux.sp
 .include ../cells/sense_amp.sp
 .include ../cells/outlatch.sp
+.include ../cells/array_sleep.sp
 .include ../top/column.sp
+.include ../top/replica_column.sp
+.include array_load.inc
 
-.param vdd=1.32
+.param vdd=1.32 pattern=0
 
-* supplies
-* Only VCOL is measured: the column's cells, its precharge, the mux, and
-* the amplifier and latch that the column pair shares.
+* ------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------
+* Only VCOL is measured: bank column 14 with its cells and precharge, the
+* mux, and the amplifier and latch that it shares with column 15. The rest
+* of the array is on VLOAD, with its sources on the same VSSA.
+
 VCOL   vdd_col   0 {vdd}
+VLOAD  vdd_load  0 {vdd}
 VBENCH vdd_bench 0 {vdd}
 
-* idle controls from kit cells
-* wordlines low, precharge on, column 0 selected, SAE low
-XTIELO lo vdd_bench 0 sg13g2_tielo
-XTIEHI hi vdd_bench 0 sg13g2_tiehi
-XWLI wl hi vdd_bench 0 sg13g2_inv_2
-XPRE pre_n lo vdd_bench 0 sg13g2_buf_2
+* ------------------------------------------------------------------------
+* Idle controls from kit cells
+* ------------------------------------------------------------------------
+* WAKE low, wordlines low, precharge on, column 14 selected and SAE low,
+* as the sequencer and timer leave them between reads; the latch holds ISO
+* low
+
+XTIELO lo   vdd_bench 0 sg13g2_tielo
+XTIEHI hi   vdd_bench 0 sg13g2_tiehi
+XTIEWK wake vdd_bench 0 sg13g2_tielo
+XWLI wl     hi vdd_bench 0 sg13g2_inv_2
+XPRE pre_n  lo vdd_bench 0 sg13g2_buf_2
 XSL0 sel0_n lo vdd_bench 0 sg13g2_buf_2
 XSL1 sel1_n hi vdd_bench 0 sg13g2_buf_2
-XSAE sae lo vdd_bench 0 sg13g2_buf_2
-XSAN sae_n hi vdd_bench 0 sg13g2_buf_2
+XSAE sae    lo vdd_bench 0 sg13g2_buf_2
+XSAN sae_n  hi vdd_bench 0 sg13g2_buf_2
 
-* column 0 with its periphery
-XCOL bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd_col 0 column
-XPC  bl blb pre_n vdd_col precharge
-* column 1 of the pair is held at its precharged level
-XMUX bl blb vdd_col vdd_col sel0_n sel1_n dl dlb vdd_col colmux
-XCDL  dl  0 cparasitic c=2f
-XCDLB dlb 0 cparasitic c=2f
-XSA  dl dlb sae sae_n so sob vdd_col 0 sense_amp
-XOL  so sob dout vdd_col 0 outlatch
-XFF  q_ff lo dout hi vdd_bench 0 sg13g2_dfrbpq_1
-XCOUT dout 0 cparasitic c=4f
+* ------------------------------------------------------------------------
+* Measured column and its periphery
+* ------------------------------------------------------------------------
 
-* checkerboard contents
-.ic v(xcol.xcell0.q)=0 v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)=0 v(xcol.xcell3.q)={vdd}
-.ic v(xcol.xcell4.q)=0 v(xcol.xcell5.q)={vdd} v(xcol.xcell6.q)=0 v(xcol.xcell7.q)={vdd}
-.ic v(xcol.xcell8.q)=0 v(xcol.xcell9.q)={vdd} v(xcol.xcell10.q)=0 v(xcol.xcell11.q)={vdd}
-.ic v(xcol.xcell12.q)=0 v(xcol.xcell13.q)={vdd} v(xcol.xcell14.q)=0 v(xcol.xcell15.q)={vdd}
+XCOL14 bl14 blb14 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd_col vssa 0 column
+XPC14  bl14 blb14 pre_n vdd_col precharge
+XMUX   bl14 blb14 bl15 blb15 sel0_n sel1_n iso dl dlb vdd_col colmux
+XCDL   dl  0 cparasitic c=2f
+XCDLB  dlb 0 cparasitic c=2f
+XSA    dl dlb sae sae_n so sob vdd_col 0 sense_amp
+XOL    so sob dout iso vdd_col 0 outlatch
+XFF    q_ff lo dout hi vdd_bench 0 sg13g2_dfrbpq_1
+XCOUT  dout 0 cparasitic c=4f
 
-.tran 1n 2.1u
+* ------------------------------------------------------------------------
+* Rest of the array and the array source
+* ------------------------------------------------------------------------
+
+XCOL15 bl15 blb15 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd_load vssa 0 column
+XPC15  bl15 blb15 pre_n vdd_load precharge
+XLOAD  wl pre_n vdd_load vssa array_load
+* RBL is held at VDD as the timer's precharge does between reads
+XREP   vdd_load wl vdd_load vssa 0 replica_column
+
+XSLP   vssa wake 0 array_sleep
+XCVSA  vssa 0 cparasitic c=7.6f
+
+* ------------------------------------------------------------------------
+* Initial state
+* ------------------------------------------------------------------------
+* Only the high node of each cell is set, and VSSA is left free, so the
+* transient's operating point settles VSSA on the clamp with every cell
+* holding. Waited for in time, it would take milliseconds at cold corners.
+
+.include pair_contents.inc
+* DOUT low, the output latch's leakier state (by 1.4 nA at ff_hot)
+.ic v(xol.q)=0 v(xol.qb)={vdd}
 
 .control
 set num_threads=1
-save i(vcol)
-run
+
+save i(vcol) v(vssa)
+tran 1n 2.1u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata leakage.dat i(vcol)
+wrdata leakage.dat i(vcol) v(vssa)
 .endc
 
 .end

@@ -7,15 +7,17 @@ Trasens sense amplifier input offset search
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
+.include ../cells/replica_cell.sp
 .include ../cells/colmux.sp
 .include ../cells/sense_amp.sp
 .include ../cells/outlatch.sp
+.include ../cells/timer.sp
 
 .param vdd=1.2
 .csparam vsupply={vdd}
 .option method=gear reltol=1e-4
 
-* amplifier, mux, loads and latch
+* amplifier, mux, timer, loads and latch
 .include amp_fixture.inc
 
 * --------------------------------------------------------------------------
@@ -78,7 +80,7 @@ while $step < 14
     break
   end
 
-  * still balanced 3 ns after SAE, so this input is the trip point
+  * still balanced 2 ns after SAE, so this input is the trip point
   if $call = 0
     if $step < 2
       echo "error: no decision at the search limit, input $input V"

@@ -12,8 +12,11 @@
 XMN1  DI   DL    TAIL VSS sg13_lv_nmos w=5u   l=0.5u  ng=2
 XMN2  DIB  DLB   TAIL VSS sg13_lv_nmos w=5u   l=0.5u  ng=2
 
-* tail, strong enough to pull TAIL low before the pair leaves saturation
-XMNT  TAIL SAE   VSS  VSS sg13_lv_nmos w=1u   l=0.13u
+* tail
+* A weak 0.5/0.5 um tail stretches the integration, so that the first stage
+* gains more before the second stage trips. Note that a longer NMOS channel
+* leaks more in this kit (25 nA here at ff_hot with SAE low).
+XMNT  TAIL SAE   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * reset, minimum size because the low half gives 5 ns
 XMPR1 DI   SAE   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -22,10 +25,11 @@ XMPR2 DIB  SAE   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
 * --------------------------------------------------------------------------
 * Second stage
 * --------------------------------------------------------------------------
-* The first stage's gain has mostly collapsed when the latch decides, so
-* its offset reaches the input almost unscaled. The output reset and the
-* latch PMOS therefore carry area, and the PMOS stay strong so that they
-* outweigh the reset pair's conductance early.
+* With the inputs at VDD the pair leaves saturation once DI falls to about
+* 0.8 V, long before the output reset devices release near their threshold,
+* so the first stage's gain has mostly collapsed when the latch decides.
+* The output reset and the latch PMOS therefore carry area, and the PMOS
+* stay strong so that they outweigh the reset pair's conductance early.
 
 * tail, wider than the latch PMOS so that TOP stays near VDD
 XMPT  TOP  SAE_N VDD  VDD sg13_lv_pmos w=8u   l=0.3u  ng=4

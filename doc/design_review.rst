@@ -164,3 +164,107 @@ the shortest run that could show it.
        netlist with its extracted wire capacitance.
      - Not built yet: the OpenROAD flow is pending, and this rule is part
        of its description there.
+
+4. Review of the first cut
+==========================
+
+The first cut was read as a whole circuit, with the waveforms of reads at
+tt, sf_hot and ss_hot, and its revised plan was read once more by a
+reviewer who had no part in it. The table lists the findings and what now
+covers each. Runs are those named in the README; figures are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The wordline fell 390 to 620 ps after SAE, so the read bitline
+       reached 0.04 V on every read.
+     - high
+     - TDONE from the detector into every wordline's and TSTART's last
+       gate (a NOR2); SAE follows TSTART's fall.
+     - Column bench, ``wl_fall_after_sae_ps`` and the project's row
+       ``wordline_sae_skew`` (100 ps either way, every corner);
+       ``tests/test_column_leakage.py`` checks the figure's sign and worst
+       read.
+   * - T2
+     - The closed mux let the input pair drag the selected high bitline
+       down by half a volt.
+     - high
+     - An isolation PMOS pair in the mux, opened by ISO from the output
+       latch (SO or SOB) once the slice's amplifier has decided.
+     - Column bench, ``bl_droop_mv`` at every corner. The droop before
+       ISO is still about 0.26 to 0.34 V (README, run E).
+   * - T3
+     - Split four times what the margin needs.
+     - medium
+     - To come from the front of energy against Cpk.
+     - Not met: the path from TSTART to the wordline's fall sets the
+       window (design failure log, section 4.4); the front is pending.
+   * - T4
+     - SAE_N slow to reset.
+     - medium
+     - Printed at every corner.
+     - Column bench, ``sae_n_margin_ns``.
+   * - T5
+     - The cells alone exceed the leakage limit with VSS at ground.
+     - high
+     - Sleep mode: array source on VSSA, footer and clamp
+       (``cells/array_sleep.sp``), WAKE from the sequencer's REN latch.
+     - Leakage bench with the whole array on the clamp; retention and
+       wake-up benches with the project's rows ``retention_flips``,
+       ``wake_read_errors``, ``wake_tcq`` and ``wake_vssa``; the
+       sequencer's bench compares WAKE with the reference model.
+   * - T6
+     - Second stage dominates the offset at ff_hot.
+     - high
+     - Weaker first-stage tail; ISO from the latch, so that the mux stays
+       closed until the amplifier has decided.
+     - Offset row at every corner; ``stage1_gain`` printed by the
+       sensitivity bench (the gain target of 4 is missed, design failure
+       log, section 3.4).
+   * - T7
+     - CI near its 30-minute aim.
+     - medium
+     - Old block benches merged or removed, wall time printed by
+       ``.ci/run``.
+     - README, run times of run E.
+   * - T8
+     - Data lines left floating at SAE starve the first stage.
+     - high
+     - The mux stays closed while the first stage integrates and until
+       the latch has decided.
+     - Offset and sensitivity benches run the real timer, mux and latch
+       (``benches/amp_load.inc``).
+   * - T9
+     - A TDONE tap cannot end the wordline in 100 ps.
+     - high
+     - TDONE into the wordlines' last gates; three gates from the
+       detector to every wordline.
+     - ``rtl/seq.sv``; column bench as for T1.
+   * - T10
+     - Margin Cpk read the wrong window.
+     - high
+     - Split at the wordline's fall, slope before it, sigma_t of the
+       wordline's window with the TDONE and TSTART path cells perturbed.
+     - Sensitivity bench.
+   * - T11
+     - Energy budget did not add up.
+     - high
+     - Sequencer broken down by split supplies and cut to five
+       flip-flops; the energy bench prints every line and one wake-up.
+     - Energy bench (``e_seq_pj``, ``e_timer_pj``, ``e_slice_pj``,
+       ``e_wake_pj``); the limit is still missed (design failure log,
+       section 4.4).
+   * - T12
+     - Leakage budget could not be met line by line.
+     - high
+     - Clamp near 0.26 to 0.30 V, cells' bodies on the substrate,
+       stacked first-stage tail, 0.3 um PMOS in the latch.
+     - Leakage bench; still missed (design failure log, section 4.3).

@@ -7,7 +7,7 @@ Attempts at a limit of the specification are numbered, so that a limit
 missed three times is visible as such.
 
 Every figure here is from the schematic with estimated wire loads. The
-runs named are those of the README's results (runs A and B) and run C:
+runs named are those of the README's results (runs A, B, D and E) and run C:
 ``signoff sim`` of the offset bench at tt and ff_hot, the leakage bench at
 ff_hot and the energy bench at tt on commit 9f4852b, the first committed
 cut, on 2026-12-25. Figures marked as from a trial run come from runs on
@@ -90,6 +90,74 @@ Next attempt: a lower first-stage tail current (a longer or narrower tail)
 and a larger DI load, so that the first stage gains more before the second
 stage trips.
 
+3.4 Offset sigma, attempt 3
+---------------------------
+
+The aim was a first stage that gains at least 4 when the second stage
+trips. Trial runs of the amplifier in its shared load (mux, timer and seven
+load amplifiers) on copies of the cell showed why the first cut gains about
+2 there. The bitlines hold the input pair's gates near VDD, so the pair
+leaves saturation once DI falls to about 0.8 V, and the difference on DI
+collapses below about 0.65 V. The peak gain, 4 to 5 at tt, is reached with
+DI near 0.8 V, but the output reset devices of the second stage release
+only near their threshold (about 0.45 V), and a PMOS second stage driven by
+DI turns on only below about 0.75 V. Three second stages that trip earlier
+were tried:
+
+* Narrow, long output reset devices (0.3/1 to 0.3/2 um) with a stronger
+  latch PMOS tripped with DI near 0.9 V at tt, but their channel charge
+  coupled the falling DI into SO and SOB with the wrong sign, so inputs of
+  +5 and +30 mV read as 0. At ff_hot such stages tripped before the first
+  stage had gained at all.
+* Short reset devices (0.3/0.13 and 0.5/0.13 um) with a weak first-stage
+  tail read correctly at tt, with a gain of 3.0 to 3.6 at the trip, but the
+  offset bench gave 10 samples spread beyond 40 mV at ff_hot, because the
+  small second stage's own offset was not divided down enough.
+* A PMOS-input second stage stacked on the latch PMOS tripped only with DI
+  below 0.6 V.
+
+The first cut's second stage was kept, with a 0.5/0.5 um first-stage tail
+in place of 1/0.13 um, which slows the integration, and with ISO taken from
+the latch (section 3.5). A trial run of the offset bench on the committed
+circuit gave 6.87 mV at ff_hot over 30 fixed-seed samples, as did run E,
+with 3.81 to 4.69 mV at the other corners (README, section 3). The gain at the trip,
+``stage1_gain`` of the sensitivity bench, stays under 4, so the plan's gain
+target is missed while the specification's limit is met.
+
+3.5 Isolation during the decision
+---------------------------------
+
+ISO was first made in the timer, from a replica of the first stage
+followed by three inverters. At ff_hot it opened the selected mux within
+0.1 ns of the decision, and close to the trip point, where the latch
+resolves slowly, it opened before the decision. The data lines were then
+left at a few fF while the latch was still resolving, so the input pair's
+kickback moved them unequally, and the search of the offset bench found a
+trip point that followed ISO's timing. Trial runs over 30 samples at ff_hot
+gave 6.10 to 10.65 mV for variants that differed mainly in where ISO fell
+(4.77 mV with two more inverters of long channels in the ISO path), and
+the later ISO added 0.5 ns to clock to data at ss_hot (3.52 to 3.57 ns,
+over the limit of 3.5 ns). Fix: ISO comes from the output latch, as SO or
+SOB, so each slice's mux opens once its own amplifier has decided and stays
+closed while it has not. The timer's replica stage and the ISO line across
+the bank went. A trial run then gave 6.87 mV at ff_hot and clock to data
+of 3.26 ns at ss_hot.
+
+3.6 Propagated offset sigma high at ff_hot
+------------------------------------------
+
+In run E the sensitivity bench propagates 8.80 mV of offset sigma at
+ff_hot, against 6.87 mV over the offset row's 30 fixed-seed samples, a
+difference of 28% where the plan allows 15%. At the other four corners the
+two agree within 9%. The excess is in the second stage's share (8.03 of
+8.80 mV), and ff_hot is the corner with the least first-stage gain at the
+trip (``stage1_gain`` 2.51). The sensitivities are read from SO minus SOB
+at a fixed time early in regeneration, with the mux closed; the offset
+search finds the input at which the decision turns, and near that input
+the latch resolves late, after ISO has opened the mux. Not yet mended:
+the next step is to read the sensitivities at the moment the latch
+decides, and to compare the two at ff_hot with the mux held closed in both.
+
 4. Whole read path
 ==================
 
@@ -141,6 +209,81 @@ This was a trade of energy for offset, not an energy attempt. The sizing is
 to be taken from the front of energy against global Cpk, which is not built
 yet.
 
+4.3 Column leakage, attempt 2
+-----------------------------
+
+The array now sleeps between reads (architecture section 10, item 5): the
+cells and replica cells take their sources from VSSA, a footer ties VSSA to
+VSS while WAKE is high, and a diode-connected 0.5/0.13 um clamp holds VSSA
+near 0.26 to 0.30 V asleep. The first version tied the cells' NMOS bodies
+to VSSA, which a p-substrate process does not allow and which removed the
+body bias that the sleep mode relies on. A trial run of the new leakage
+bench (the whole array's source current on the clamp) with that fault gave
+151 nA at ff_hot: 36 nA in the cells, 66 nA in the amplifier and 49 nA in
+the output latch. With the bodies on the substrate the cells take 19 nA.
+
+Per-device currents of the idle amplifier and latch at ff_hot (a trial
+operating-point run) showed three causes: the 0.5/0.5 um first-stage tail
+(25 nA, because a longer NMOS channel leaks more in this kit), gate
+tunnelling of the output reset devices (about 6 nA per square micron at
+1.32 V, 20 nA for the two), and the second-stage tail PMOS (16 nA). In the
+latch the 0.13 um PMOS that are off between reads took 30 nA. The latch's
+PMOS that are off between reads went to 0.2 and 0.3 um. A 2/0.13 um switch
+under the first-stage tail cut its share to 4 nA and gave 82 nA in all in
+a trial run of the leakage bench, but the longer amplifier no longer met
+the kit's latch-up spacing (LU.b) in its drawn form, so the switch was left
+out of the committed cell. Run E gives 109 nA against the limit of
+40 nA, with VSSA at 262 mV. The floor left is the cells (19 nA), the reset devices'
+gate current, the first-stage tail and the second-stage tail. Next
+attempt: the eight amplifiers powered down asleep, with SO and SOB held
+low, which is an architecture change that needs its own review.
+
+4.4 Read energy, attempt 2
+--------------------------
+
+A trial run with the sequencer's cells on six supplies split its 0.955 pJ
+into flip-flops 0.366, clock buffer 0.125, PRE_N driver 0.129, wordline and
+TSTART drivers 0.108, decode 0.007 and the rest 0.220 pJ. The 16 one-hot
+row registers clocked every cycle were the largest share. Registering the
+4-bit row address and decoding after it (5 flip-flops) gave 0.671 pJ in
+the same split run, but the decode then set the wordline's rise on every
+change of row (CLK to WL 1.37 ns at ss_hot against 1.10 ns). The sequencer
+now registers two one-hot predecodes of two bits each (9 flip-flops), which
+each wordline's first gate, now a NAND3, merges with the enable: CLK to WL
+stays at 1.10 to 1.17 ns at ss_hot, and the sequencer takes 0.765 pJ in a
+trial run of the energy bench. The window now ends with the wordline, and
+the selected mux opens after the decision.
+
+The energy bench gives 4.53 pJ at tt in a trial run before ISO moved to
+the latch (sequencer 0.76, timer 0.88, eight slices 2.88 pJ), against the
+limit of 2.5 pJ. Run E gives 4.32 pJ (sequencer 0.76, timer 0.67, eight
+slices 2.88 pJ). A split of the slice's supply gave 0.28 pJ of its 0.36 pJ
+in the
+amplifier, most of it crowbar current through the 8 um second-stage tail
+while the output reset devices are still on, and 0.04 pJ in the bitlines.
+Two findings limit what the window can save: the path from TSTART through
+the replica wordline, the replica bitline, the detector and TDONE to the
+wordline's fall takes about 370 ps at tt whatever the replica ratio (split
+512 to 644 mV for 16 to 4 active replica cells), and the bitlines are a
+small share of the energy anyway. A trial run with SAE_N taken from the
+timer's replica of the first stage, so that the second stage starts later,
+cut the amplifier's charge by a third but delayed the decision by 0.45 ns.
+The timer's replica stage for ISO, now gone, also drew charge on every
+read. Next attempt: the second stage sized from the front of energy against
+offset, with its crowbar cut by a later SAE_N, and the replica wordline
+taken from TSTART directly.
+
+4.5 Wordline against SAE at the slow corners
+--------------------------------------------
+
+The column bench's new figure ``wl_fall_after_sae_ps`` gave -92 ps at
+ss_cold and -91 ps at ss_hot in trial runs, within the row's 100 ps but with
+little margin: the wordline falls before SAE because TSTART carried a dummy
+wordline's cells on top of the timer's own gates on it, so it fell later
+than the wordlines, and SAE carried the timer's replica stage for ISO.
+Without the dummy cells and the replica stage a trial run at ss_hot gave
+-62 ps.
+
 5. Sign-off runs
 ================
 
@@ -157,3 +300,15 @@ took 844 to 951 s against 389 to 443 s). Cause: a time-out set at twice one
 run's time on a lightly loaded machine. Fix: 45 minutes for the bench, with
 the reason beside it in the configuration; the figures are unchanged, and
 run B in the README passed with the longest corner at 1104 s.
+
+5.2 Planted fault lost to a race in the kit's PCells
+----------------------------------------------------
+
+In run E the planted fault precharge_width of the drawn cells' configuration
+ended as an error, not a catch: its build, ``make layout`` in a copy of the
+project, stopped with a missing ``via_stack_code_pre.py``. The kit's PCell
+library writes preprocessed copies of its modules into the temporary folder
+and deletes them once loaded, and the two faults' builds drew at the same
+time with one temporary folder between them. Fix: each draw gets its own
+temporary folder (``mk/layout.mk``). A run of the faults alone with 8 jobs
+then caught both.

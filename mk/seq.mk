@@ -4,7 +4,7 @@
 
 SEQ_KIT    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_MODELS = $(SEQ_KIT)/verilog/sg13g2_stdcell.v $(SEQ_KIT)/verilog/sg13g2_udp.v
-SEQ_PORTS  = CLK RST_N REN A[4:0] TDONE PRE_N WL[15:0] SEL0_N SEL1_N TSTART
+SEQ_PORTS  = CLK RST_N REN A[4:0] TDONE PRE_N WL[15:0] SEL0_N SEL1_N TSTART WAKE
 SEQ_TB     = tb/seq_tb.sv tb/seq_ref.sv
 
 .PHONY: synth seq_bench

@@ -12,12 +12,13 @@ module seq (
   output logic [15:0] WL,
   output logic        SEL0_N,
   output logic        SEL1_N,
-  output logic        TSTART
+  output logic        TSTART,
+  output logic        WAKE
 );
 
   logic        clk_buf;
-  logic [15:0] row_next;
-  logic [15:0] row_sel;
+  logic [3:0]  row_high;
+  logic [3:0]  row_low;
   logic        col_sel;
   logic        read_latched;
   logic        read_phase;
@@ -36,16 +37,18 @@ module seq (
   // address flop clock
   (* keep *) sg13g2_buf_4 u_clk_buf (.X(clk_buf), .A(CLK));
 
-  // row decode ahead of the register, all zero when idle
-  assign row_next = REN ? 16'b1 << A[4:1] : '0;
-
+  // Two one-hot predecodes ahead of the registers, merged by each wordline's
+  // first gate, so the row path after the clock is as short as with one
+  // register a row. The address is held between reads.
   always_ff @(posedge clk_buf or negedge RST_N) begin
     if (!RST_N) begin
-      row_sel <= '0;
-      col_sel <= 1'b0;
-    end else begin
-      row_sel <= row_next;
-      if (REN) col_sel <= A[0];
+      row_high <= '0;
+      row_low  <= '0;
+      col_sel  <= 1'b0;
+    end else if (REN) begin
+      row_high <= 4'b1 << A[4:3];
+      row_low  <= 4'b1 << A[2:1];
+      col_sel  <= A[0];
     end
   end
 
@@ -61,6 +64,10 @@ module seq (
   (* keep *) sg13g2_and2_1 u_read_gate (.X(read_phase), .A(CLK), .B(read_latched));
 
   (* keep *) sg13g2_buf_8 u_pre_drv (.X(PRE_N), .A(read_phase));
+
+  // The array's source footer follows the latched REN, so the bank wakes in
+  // the low half before a read and sleeps after the last one.
+  (* keep *) sg13g2_buf_4 u_wake_drv (.X(WAKE), .A(read_latched));
 
   // --------------------------------------------------------------------------
   // Wordline enable
@@ -80,17 +87,22 @@ module seq (
   // --------------------------------------------------------------------------
   // Wordline and replica start drivers
   // --------------------------------------------------------------------------
+  // TDONE comes straight from the timer's detector into the last gate of
+  // every wordline and of TSTART, so the wordline ends three gates after
+  // the replica bitline trips and the split is frozen there.
 
   (* keep *) sg13g2_tiehi u_tie_high (.L_HI(tie_high));
 
   for (genvar row = 0; row < 16; row++) begin : g_wordline
-    (* keep *) sg13g2_nand2_1 u_gate (.Y(wl_n[row]), .A(row_sel[row]), .B(enable));
-    (* keep *) sg13g2_inv_4   u_drv  (.Y(WL[row]), .A(wl_n[row]));
+    (* keep *) sg13g2_nand3_1 u_gate (
+      .Y(wl_n[row]), .A(row_high[row / 4]), .B(row_low[row % 4]), .C(enable)
+    );
+    (* keep *) sg13g2_nor2_2  u_drv  (.Y(WL[row]), .A(wl_n[row]), .B(TDONE));
   end
 
   // same gate and driver as a wordline, so TSTART tracks WL
-  (* keep *) sg13g2_nand2_1 u_tstart_gate (.Y(tstart_n), .A(tie_high), .B(enable));
-  (* keep *) sg13g2_inv_4   u_tstart_drv  (.Y(TSTART), .A(tstart_n));
+  (* keep *) sg13g2_nand3_1 u_tstart_gate (.Y(tstart_n), .A(tie_high), .B(tie_high), .C(enable));
+  (* keep *) sg13g2_nor2_2  u_tstart_drv  (.Y(TSTART), .A(tstart_n), .B(TDONE));
 
   // --------------------------------------------------------------------------
   // Column select drivers

@@ -12,7 +12,8 @@ module seq_ref (
   output logic [15:0] WL,
   output logic        SEL0_N,
   output logic        SEL1_N,
-  output logic        TSTART
+  output logic        TSTART,
+  output logic        WAKE
 );
 
   logic       reading;
@@ -37,6 +38,9 @@ module seq_ref (
   // high half of a read cycle, cut short by TDONE
   assign PRE_N  = reading & CLK;
   assign enable = PRE_N & ~TDONE;
+
+  // REN seen through the low half, held through the high half
+  assign WAKE   = CLK ? reading : REN & RST_N;
 
   assign TSTART = enable;
   assign WL     = enable ? 16'b1 << row : '0;

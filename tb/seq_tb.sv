@@ -25,6 +25,7 @@ module seq_tb;
   logic        sel0_n, sel0_n_ref;
   logic        sel1_n, sel1_n_ref;
   logic        tstart, tstart_ref;
+  logic        wake,   wake_ref;
 
   real         tdone_delay = TDONE_NOM;
   string       case_name   = "power_up_reset";
@@ -33,7 +34,7 @@ module seq_tb;
   int          case_failures;
   int          case_unknowns;
   int          reported    = 0;
-  logic [3:0]  cycle_miss  = '0;
+  logic [4:0]  cycle_miss  = '0;
 
   // --------------------------------------------------------------------------
   // Design and reference
@@ -41,13 +42,14 @@ module seq_tb;
 
   seq dut (
     .CLK(clk), .RST_N(rst_n), .REN(ren), .A(addr), .TDONE(tdone),
-    .PRE_N(pre_n), .WL(wl), .SEL0_N(sel0_n), .SEL1_N(sel1_n), .TSTART(tstart)
+    .PRE_N(pre_n), .WL(wl), .SEL0_N(sel0_n), .SEL1_N(sel1_n), .TSTART(tstart),
+    .WAKE(wake)
   );
 
   seq_ref ref_model (
     .CLK(clk), .RST_N(rst_n), .REN(ren), .A(addr), .TDONE(tdone),
     .PRE_N(pre_n_ref), .WL(wl_ref), .SEL0_N(sel0_n_ref), .SEL1_N(sel1_n_ref),
-    .TSTART(tstart_ref)
+    .TSTART(tstart_ref), .WAKE(wake_ref)
   );
 
   // --------------------------------------------------------------------------
@@ -76,16 +78,16 @@ module seq_tb;
 
   function automatic int unknown_count();
     return int'($isunknown(pre_n)) + int'($isunknown(wl)) + int'($isunknown(sel0_n))
-         + int'($isunknown(sel1_n)) + int'($isunknown(tstart));
+         + int'($isunknown(sel1_n)) + int'($isunknown(tstart)) + int'($isunknown(wake));
   endfunction
 
   task automatic note_miss(input int group, input string name);
     cycle_miss[group] = 1'b1;
     if (reported < 20) begin
       reported++;
-      $display("miss %0.3f ns %s: %s  design pre_n=%b wl=%h sel=%b%b tstart=%b  reference pre_n=%b wl=%h sel=%b%b tstart=%b",
-               $realtime, case_name, name, pre_n, wl, sel1_n, sel0_n, tstart,
-               pre_n_ref, wl_ref, sel1_n_ref, sel0_n_ref, tstart_ref);
+      $display("miss %0.3f ns %s: %s  design pre_n=%b wl=%h sel=%b%b tstart=%b wake=%b  reference pre_n=%b wl=%h sel=%b%b tstart=%b wake=%b",
+               $realtime, case_name, name, pre_n, wl, sel1_n, sel0_n, tstart, wake,
+               pre_n_ref, wl_ref, sel1_n_ref, sel0_n_ref, tstart_ref, wake_ref);
     end
   endtask
 
@@ -97,14 +99,15 @@ module seq_tb;
         case_unknowns++;
         if (reported < 20) begin
           reported++;
-          $display("unknown %0.3f ns %s: pre_n=%b wl=%b sel=%b%b tstart=%b",
-                   $realtime, case_name, pre_n, wl, sel1_n, sel0_n, tstart);
+          $display("unknown %0.3f ns %s: pre_n=%b wl=%b sel=%b%b tstart=%b wake=%b",
+                   $realtime, case_name, pre_n, wl, sel1_n, sel0_n, tstart, wake);
         end
       end
       if (pre_n  !== pre_n_ref)  note_miss(0, "PRE_N");
       if (wl     !== wl_ref)     note_miss(1, "WL");
       if ({sel1_n, sel0_n} !== {sel1_n_ref, sel0_n_ref}) note_miss(2, "SEL_N");
       if (tstart !== tstart_ref) note_miss(3, "TSTART");
+      if (wake   !== wake_ref)   note_miss(4, "WAKE");
       #0.25;
     end
   end
@@ -200,6 +203,11 @@ module seq_tb;
     cycle(1'b1, 5'd0, TDONE_NOM);
     cycle(1'b0, 5'd1, TDONE_NOM);
     cycle(1'b0, 5'd1, TDONE_NOM);
+    end_case();
+
+    // REN on every other cycle, so the bank wakes and sleeps each cycle
+    start_case("ren_toggling");
+    for (int a = 0; a < 16; a++) cycle(a[0], 5'(a * 7), TDONE_NOM);
     end_case();
 
     start_case("random_mix");

@@ -16,7 +16,7 @@ PERIOD = readorder.PERIOD_NS * 1e-9
 # Column run
 # --------------------------------------------------------------------------
 
-def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None):
+def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews=None, droops=None, resets=None):
     """Waveforms of an ideal run: DOUT follows each read after its delay."""
     sequence = readorder.reads(pattern)
     time = numpy.arange(0, readorder.edge_ns(len(sequence)) * 1e-9 + 1e-12, 5e-12)
@@ -24,17 +24,33 @@ def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None):
     clock = numpy.zeros_like(time)
     dout = numpy.zeros_like(time)
     wordlines = {row: numpy.zeros_like(time) for row in range(readorder.ROWS)}
+    sae, sae_n = numpy.zeros_like(time), numpy.full_like(time, VDD)
+    bitlines = {name: numpy.full_like(time, VDD) for name in ("bl0", "blb0", "bl1", "blb1")}
     for index, (edge, (row, col, value, _)) in enumerate(zip(edges, sequence)):
         clock[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
         delay = (delays or {}).get(index, 2.0e-9)
         shown = value ^ (index == wrong)
         dout[time >= edge + delay] = VDD * shown
         wordlines[row][(time >= edge + 1e-9) & (time < edge + 2e-9)] = VDD
+
+        # SAE fires 50 ps before the wordline falls unless told otherwise
+        fire = edge + 2e-9 - (skews or {}).get(index, 50e-12)
+        sae[(time >= fire) & (time < edge + PERIOD / 2)] = VDD
+        sae_n[(time >= fire) & (time < edge + (resets or {}).get(index, 4e-9))] = 0.0
+
+        # the low bitline falls 0.2 V in the window, the high one droops after SAE
+        low, high = (f"bl{col}", f"blb{col}") if value == 0 else (f"blb{col}", f"bl{col}")
+        window = (time >= edge + 1e-9) & (time < edge + PERIOD / 2)
+        bitlines[low][window] = VDD - 0.2 * numpy.clip((time[window] - edge - 1e-9) / 1e-9, 0, 1)
+        after = (time >= fire) & (time < edge + PERIOD / 2)
+        ramp = numpy.clip((time[after] - fire - 0.1e-9) / 0.5e-9, 0, 1)
+        bitlines[high][after] = VDD - (droops or {}).get(index, 0.02) * ramp
     if glitch:
         index, row, height = glitch
         wordlines[row][(time >= edges[index] + 3e-9) & (time < edges[index] + 3.2e-9)] = height
     data = {"time": time, "v(clk_in)": clock, "v(dout)": dout, "v(pat)": numpy.full_like(time, pattern),
-            "v(xtop.xcore.rwl)": numpy.zeros_like(time)}
+            "v(xtop.xcore.rwl)": numpy.zeros_like(time), "v(xtop.xcore.sae)": sae, "v(xtop.xcore.sae_n)": sae_n}
+    data |= {f"v(xtop.xcore.xslice.{name})": line for name, line in bitlines.items()}
     data |= {f"v(xtop.wl{row})": line for row, line in wordlines.items()}
     for col in range(readorder.COLUMNS):
         for row in range(readorder.ROWS):
@@ -76,6 +92,35 @@ def test_unselected_wordline_glitch():
     assert figures["wl_glitch_pct"] == pytest.approx(25.0)
 
 
+def test_window_figures_of_a_clean_run():
+    figures = column.judge(column_run(), VDD)
+    assert figures["wl_fall_after_sae_ps"] == pytest.approx(50.0, abs=10.0)
+    assert figures["wl_sae_skew_ps"] == pytest.approx(50.0, abs=10.0)
+    assert figures["bl_droop_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["sae_n_margin_ns"] == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("late, early", [(3, 8), (8, 3)])
+def test_worst_wordline_skew_keeps_its_sign(late, early):
+    figures = column.judge(column_run(skews={late: 80e-12, early: -150e-12}), VDD)
+    assert figures["wl_fall_after_sae_ps"] == pytest.approx(-150.0, abs=10.0)
+    assert figures["wl_sae_skew_ps"] == pytest.approx(150.0, abs=10.0)
+
+
+@pytest.mark.parametrize("deep, shallow", [(4, 9), (9, 4)])
+def test_worst_droop_and_reset_margin(deep, shallow):
+    figures = column.judge(column_run(droops={deep: 0.3, shallow: 0.1}, resets={deep: 8e-9, shallow: 5e-9}), VDD)
+    assert figures["bl_droop_mv"] == pytest.approx(300.0, abs=0.5)
+    assert figures["sae_n_margin_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_sae_that_never_fires_fails():
+    data = column_run()
+    data["v(xtop.xcore.sae)"] = numpy.zeros_like(data["time"])
+    with pytest.raises(WaveformError):
+        column.judge(data, VDD)
+
+
 def test_short_run_fails():
     data = column_run()
     cut = data["time"] < 200e-9
@@ -87,16 +132,32 @@ def test_short_run_fails():
 # Leakage
 # --------------------------------------------------------------------------
 
-def leakage_run(final, tau):
+def leakage_run(final, tau, level=0.265):
     time = numpy.linspace(0, 2.1e-6, 4201)
-    return {"time": time, "i(vcol)": -(final + 5 * final * numpy.exp(-time / tau))}
+    return {"time": time, "i(vcol)": -(final + 5 * final * numpy.exp(-time / tau)),
+            "v(vssa)": numpy.full_like(time, level)}
 
 
 def test_settled_leakage_is_positive_nanoamps():
     figures = leakage.judge(leakage_run(20e-9, 50e-9))
     assert figures["i_leak_na"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["i_leak_1us_na"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["vssa_mv"] == pytest.approx(265.0)
+
+
+def test_leakage_source_level_is_read_late():
+    data = leakage_run(20e-9, 50e-9)
+    data["v(vssa)"] = numpy.where(data["time"] < 1.5e-6, 0.1, 0.3)
+    assert leakage.judge(data)["vssa_mv"] == pytest.approx(300.0)
 
 
 def test_leakage_still_settling_fails():
     with pytest.raises(WaveformError, match="settling"):
         leakage.judge(leakage_run(20e-9, 0.8e-6))
+
+
+def test_leakage_without_source_level_fails():
+    data = leakage_run(20e-9, 50e-9)
+    del data["v(vssa)"]
+    with pytest.raises(WaveformError, match="vssa"):
+        leakage.judge(data)

@@ -3,22 +3,28 @@
 * ==========================================================================
 
 .subckt core WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N SEL0_N SEL1_N TSTART TDONE DOUT VDD_TIMER VDD_SLICE VDD_LOAD VSS
++ PRE_N SEL0_N SEL1_N TSTART TDONE WAKE DOUT VDD_TIMER VDD_SLICE VDD_LOAD VSS
 
 * columns 14 and 15, output bit 7
 XSLICE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N SEL0_N SEL1_N SAE SAE_N DOUT VDD_SLICE VSS slice
++ PRE_N SEL0_N SEL1_N SAE SAE_N DOUT VDD_SLICE VSSA VSS slice
 
 * replica timer
-XREP RBL RWL VDD_TIMER VSS replica_column
+XREP RBL RWL VDD_TIMER VSSA VSS replica_column
 XTIM TSTART PRE_N RWL RBL SAE SAE_N TDONE VDD_TIMER VSS timer
+
+* array source, footer on while awake and clamp asleep
+XSLP VSSA WAKE VSS array_sleep
 
 * ------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------
-* Floorplan estimate at 0.2 fF/um: wordlines, PRE_N, the select lines, SAE
-* and SAE_N cross 16 columns of 2.4 um (38 um). TSTART and TDONE run 20 um
-* between the sequencer and the timer.
+* Floorplan estimate at 0.2 fF/um: wordlines, PRE_N, the select lines, SAE,
+* SAE_N and VSSA cross 16 columns of 2.4 um (38 um). TDONE runs along
+* the 16 wordline drivers and 20 um to the timer (80 um), WAKE 20 um.
+* TSTART carries a wordline's wire. The timer's gates on it load it a little
+* more than a wordline's 32 access devices do, so it takes no dummy cells
+* and falls with the wordline.
 
 XCWL0  WL0  VSS cparasitic c=7.6f
 XCWL1  WL1  VSS cparasitic c=7.6f
@@ -41,8 +47,10 @@ XCSEL0 SEL0_N VSS cparasitic c=7.6f
 XCSEL1 SEL1_N VSS cparasitic c=7.6f
 XCSAE  SAE    VSS cparasitic c=7.6f
 XCSAEN SAE_N  VSS cparasitic c=7.6f
-XCTST  TSTART VSS cparasitic c=4f
-XCTDN  TDONE  VSS cparasitic c=4f
+XCVSA  VSSA   VSS cparasitic c=7.6f
+XCTST  TSTART VSS cparasitic c=7.6f
+XCTDN  TDONE  VSS cparasitic c=16f
+XCWAK  WAKE   VSS cparasitic c=4f
 
 * ------------------------------------------------------------------------
 * Rest of the bank
@@ -77,13 +85,13 @@ XPREL13 VDD_LOAD VDD_LOAD PRE_N VDD_LOAD precharge
 XPREL14 VDD_LOAD VDD_LOAD PRE_N VDD_LOAD precharge
 
 * seven more muxes on each select line
-XMUXL1 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VDD_LOAD VDD_LOAD VDD_LOAD colmux
-XMUXL2 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VDD_LOAD VDD_LOAD VDD_LOAD colmux
-XMUXL3 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VDD_LOAD VDD_LOAD VDD_LOAD colmux
-XMUXL4 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VDD_LOAD VDD_LOAD VDD_LOAD colmux
-XMUXL5 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VDD_LOAD VDD_LOAD VDD_LOAD colmux
-XMUXL6 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VDD_LOAD VDD_LOAD VDD_LOAD colmux
-XMUXL7 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VDD_LOAD VDD_LOAD VDD_LOAD colmux
+XMUXL1 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux
+XMUXL2 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux
+XMUXL3 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux
+XMUXL4 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux
+XMUXL5 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux
+XMUXL6 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux
+XMUXL7 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux
 
 * fourteen more cells on every wordline
 * Gate-only kit NMOS of the same gate area as 28 access devices (0.2 um by
@@ -105,4 +113,5 @@ XWLL12 VSS WL12 VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=4
 XWLL13 VSS WL13 VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=4
 XWLL14 VSS WL14 VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=4
 XWLL15 VSS WL15 VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=4
+
 .ends core

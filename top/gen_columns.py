@@ -28,17 +28,17 @@ def banner(name, description):
 
 def wire_cap(net, index):
     cap = BITLINE_UM * WIRE_FF_PER_UM
-    return f"XCW{index} {net} VSS cparasitic c={cap:.1f}f"
+    return f"XCW{index} {net} VSUB cparasitic c={cap:.1f}f"
 
 
 def column():
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     lines = banner("column.sp", "16-cell bitline pair with wire load")
-    lines.append(f".subckt column BL BLB {wordlines} VDD VSS")
+    lines.append(f".subckt column BL BLB {wordlines} VDD VSS VSUB")
     lines.append("")
     lines.append("* cells")
     for row in range(ROWS):
-        lines.append(f"XCELL{row} BL BLB WL{row} VDD VSS bitcell")
+        lines.append(f"XCELL{row} BL BLB WL{row} VDD VSS VSUB bitcell")
     lines.append("")
     lines.append(f"* bitline wires, {BITLINE_UM} um at {WIRE_FF_PER_UM} fF/um, lumped")
     lines.append(f"* ({ROWS} cells at {PITCH_UM} um pitch; no wire resistance is modelled)")
@@ -51,15 +51,15 @@ def column():
 
 def replica_column(active):
     lines = banner("replica_column.sp", f"16 replica cells, {active} on RWL")
-    lines.append(".subckt replica_column RBL RWL VDD VSS")
+    lines.append(".subckt replica_column RBL RWL VDD VSS VSUB")
     lines.append("")
     lines.append("* active cells")
     for row in range(active):
-        lines.append(f"XCELL{row} RBL RWL VDD VSS replica_cell")
+        lines.append(f"XCELL{row} RBL RWL VDD VSS VSUB replica_cell")
     lines.append("")
     lines.append("* idle cells")
     for row in range(active, ROWS):
-        lines.append(f"XCELL{row} RBL VSS VDD VSS replica_cell")
+        lines.append(f"XCELL{row} RBL VSUB VDD VSS VSUB replica_cell")
     lines.append("")
     lines.append(f"* replica bitline wire, {BITLINE_UM} um at {WIRE_FF_PER_UM} fF/um, lumped")
     lines.append(wire_cap("RBL", 1))

@@ -7,10 +7,10 @@
 * sequencer
 XSEQ CLK RST_N REN A4 A3 A2 A1 A0 TDONE PRE_N
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
-+ SEL0_N SEL1_N TSTART VDD_SEQ VSS seq
++ SEL0_N SEL1_N TSTART WAKE VDD_SEQ VSS seq
 
 * read path
 XCORE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N SEL0_N SEL1_N TSTART TDONE DOUT VDD_TIMER VDD_SLICE VDD_LOAD VSS core
++ PRE_N SEL0_N SEL1_N TSTART TDONE WAKE DOUT VDD_TIMER VDD_SLICE VDD_LOAD VSS core
 
 .ends trasens

@@ -9,11 +9,14 @@ from pathlib import Path
 import numpy
 
 from trasens import readorder
-from trasens.waveform import WaveformError, clock_to_data, crossings, read_wrdata, vector
+from trasens.waveform import WaveformError, clock_to_data, crossings, first_crossing, read_wrdata, value_at, vector
 
 SAMPLE_BEFORE_EDGE_NS = 0.5
 RWL_WATCH_NS = 4.0
 GLITCH_LIMIT = 0.1
+WORDLINE_OFF = 0.1
+SAE_N_READY = 0.9
+SLICE = "v(xtop.xcore.xslice"
 
 
 def _peak(time, values, start, stop):
@@ -21,6 +24,27 @@ def _peak(time, values, start, stop):
     if not numpy.any(chosen):
         raise WaveformError(f"no points between {start:g} and {stop:g}")
     return float(values[chosen].max())
+
+
+def window(time, data, vdd, edge, period, row, column):
+    """Wordline fall against SAE, droop of the high bitline and SAE_N's reset margin of one read.
+
+    The high bitline is the one of the selected pair that is higher when SAE
+    fires. Its droop is read from SAE to the end of the high half, when
+    precharge takes over.
+    """
+    sae = vector(data, "v(xtop.xcore.sae)")
+    sae_n = vector(data, "v(xtop.xcore.sae_n)")
+    wordline = vector(data, f"v(xtop.wl{row})")
+    fire = first_crossing(time, sae, vdd / 2, "rise", edge, edge + period / 2)
+    off = first_crossing(time, wordline, WORDLINE_OFF * vdd, "fall", edge, edge + period)
+    reset = first_crossing(time, sae_n, SAE_N_READY * vdd, "rise", fire, edge + period)
+
+    true, complement = (vector(data, f"{SLICE}.{name}{column})") for name in ("bl", "blb"))
+    high = true if value_at(time, true, fire) >= value_at(time, complement, fire) else complement
+    chosen = (time >= fire) & (time <= edge + period / 2)
+    droop = value_at(time, high, fire) - float(high[chosen].min())
+    return off - fire, droop, edge + period - reset
 
 
 def judge(data, vdd):
@@ -40,11 +64,15 @@ def judge(data, vdd):
     dout = vector(data, "v(dout)")
 
     # data and clock to data
-    wrong, delays = 0, []
+    wrong, delays, skews, droops, margins = 0, [], [], [], []
     for edge, (row, column, expected, measured) in zip(edges, sequence):
         read = int(numpy.interp(edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9, time, dout) > vdd / 2)
         if not measured:
             continue
+        skew, droop, margin = window(time, data, vdd, edge, period, row, column)
+        skews.append(skew)
+        droops.append(droop)
+        margins.append(margin)
         wrong += read != expected
         try:
             delays.append(clock_to_data(time, dout, vdd / 2, [edge], period)[0])
@@ -71,6 +99,10 @@ def judge(data, vdd):
         "cell_flips": flips,
         "tcq_ns": max(delays) * 1e9,
         "wl_glitch_pct": 100.0 * max(peaks) / vdd,
+        "wl_fall_after_sae_ps": max(skews, key=abs) * 1e12,
+        "wl_sae_skew_ps": max(abs(skew) for skew in skews) * 1e12,
+        "bl_droop_mv": max(droops) * 1e3,
+        "sae_n_margin_ns": min(margins) * 1e9,
     }
 
 

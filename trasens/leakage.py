@@ -16,12 +16,17 @@ WINDOW_S = 0.1e-6
 TOLERANCE = 0.05
 
 
-def mean_current(time, current, centre):
-    """Current drawn from a supply (positive out of its source), averaged around centre."""
+def window_mean(time, values, centre):
+    """Time average of values over WINDOW_S around centre."""
     chosen = (time >= centre - WINDOW_S / 2) & (time <= centre + WINDOW_S / 2)
     if numpy.count_nonzero(chosen) < 2:
         raise WaveformError(f"fewer than two points around {centre:g} s")
-    return -float(numpy.trapezoid(current[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
+    return float(numpy.trapezoid(values[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
+
+
+def mean_current(time, current, centre):
+    """Current drawn from a supply (positive out of its source), averaged around centre."""
+    return -window_mean(time, current, centre)
 
 
 def judge(data):
@@ -29,7 +34,8 @@ def judge(data):
     early, late = mean_current(time, current, EARLY_S), mean_current(time, current, LATE_S)
     if not settled(early, late, TOLERANCE):
         raise WaveformError(f"still settling: {early * 1e9:.3f} nA at 1 us against {late * 1e9:.3f} nA at 2 us")
-    return {"i_leak_1us_na": early * 1e9, "i_leak_na": late * 1e9}
+    source = window_mean(time, vector(data, "v(vssa)"), LATE_S)
+    return {"i_leak_1us_na": early * 1e9, "i_leak_na": late * 1e9, "vssa_mv": source * 1e3}
 
 
 def main():

@@ -5,22 +5,36 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from trasens import estimator, netlist
-from trasens.waveform import WaveformError, crossings, first_crossing, read_wrdata, split_at, vector
+from trasens.waveform import (WaveformError, crossings, differential_gain, first_crossing, read_wrdata, reset_exit,
+                              split_at_window_end, value_at, vector)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TCQ_LIMIT_NS = 3.5
 PERIOD_NS = 10.0
+SLOPE_SPAN = 60e-12
 
 # Fraction of a sigma that each parameter is moved by. The amplifier's
 # output at the fixed time is exponential in its input, so it is moved by a
-# tenth to stay linear; delays and splits are linear well past one sigma.
-STEP = {"amp": 0.1, "timer": 1.0, "cell": 1.0}
+# tenth to stay linear; delays and splits are linear well past one sigma,
+# and a tenth of a sigma would move a delay by no more than the time steps do.
+STEP = {"amp": 0.1, "amp_delay": 1.0, "timer": 1.0, "cell": 1.0}
 
 FIRST_STAGE_NODES = {"tail", "di", "dib"}
+
+# The trace of the sequencer's tail in the timer bench stops at the row
+# predecode flops, which settle before the enable, and at the read gate and
+# delay cell, which start WL and TSTART alike.
+SEQUENCER_INPUTS = {"row_high", "row_low", "read_phase", "read_delayed"}
+KIT_OUTPUTS = ("Y", "X", "Q", "L_HI", "L_LO")
+
+# input of the runs that read the first stage's gain
+GAIN_INPUT = 5e-3
 
 
 class SensError(RuntimeError):
@@ -45,22 +59,23 @@ class Session:
     def report(self, label, vector_name):
         self.add(f'echo "SENS {label} $&{vector_name}"')
 
-    def run(self, minutes=20):
+    def run(self, minutes=40):
         header = os.environ["SIGNOFF_HEADER"]
         cells = os.environ["SIGNOFF_NETLIST"]
-        stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
         deck = self.folder / f"{self.name}.sp"
         deck.write_text("\n".join([
             f"* sensitivity session {self.name}",
             f'.include "{header}"',
             f'.include "{cells}"',
-            f'.include "{stdcells}"',
+            f'.include "{Path(os.environ["PDK_ROOT"], STDCELLS)}"',
             *self.circuit,
             ".control", *self.control, "quit", ".endc", ".end", ""]))
         log = self.folder / f"{self.name}.log"
+        began = time.monotonic()
         with log.open("w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT,
                                   timeout=minutes * 60)
+        print(f"session {self.name}: {self.control.count('destroy all')} runs in {time.monotonic() - began:.0f} s", file=sys.stderr)
         text = log.read_text(errors="replace")
         if done.returncode != 0:
             raise SensError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
@@ -86,6 +101,62 @@ def instance_devices(circuits, top, path, keep=None):
     return found
 
 
+def bench_instances(path):
+    """(name, nodes, model) of every subcircuit instance at the top level of a bench file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SensError(f"{path}: no such bench file")
+    found, depth = [], 0
+    for line in netlist._lines(path.read_text()):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head.startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            found.append((words[0].lower(), nodes[:-1], nodes[-1]))
+    if not found:
+        raise SensError(f"{path}: no instance")
+    return found
+
+
+def driver_cone(instances, circuits, ends, stops):
+    """Kit standard cells that drive the end nets, traced back through kit cells to the stop nets.
+
+    A cell's output is its Y, X, Q or tie pin. Cells without an input (ties)
+    are left out, since they have no delay to move.
+    """
+    drivers = {}
+    for name, nodes, model in instances:
+        if not model.startswith("sg13g2_"):
+            continue
+        cell = netlist.subcircuit(circuits, model)
+        if len(cell.ports) != len(nodes):
+            raise SensError(f"{name} has {len(nodes)} nodes, {model} has {len(cell.ports)} ports")
+        pins = dict(zip((port.upper() for port in cell.ports), nodes))
+        output = next((pins[pin] for pin in KIT_OUTPUTS if pin in pins), None)
+        if output is None:
+            raise SensError(f"{model} has no output pin among {KIT_OUTPUTS}")
+        inputs = [node for pin, node in pins.items() if pin not in KIT_OUTPUTS + ("VDD", "VSS")]
+        drivers.setdefault(output, []).append((name, model, inputs))
+    chosen, queue, seen = [], list(ends), set()
+    while queue:
+        net = queue.pop()
+        if net in seen or net in stops:
+            continue
+        seen.add(net)
+        for name, model, inputs in drivers.get(net, []):
+            if inputs:
+                chosen.append((name, model))
+                queue.extend(inputs)
+    missing = [net for net in ends if net not in drivers]
+    if missing:
+        raise SensError(f"no kit cell drives {missing}")
+    return sorted(set(chosen))
+
+
 def perturbations(devices, constants, step):
     """(label, device path, parameter, sigma, fraction of sigma moved) for every device and parameter."""
     table = []
@@ -97,24 +168,36 @@ def perturbations(devices, constants, step):
 
 
 def alter_loop(session, table, measure):
-    """Move each parameter, run the measure, and put the parameter back."""
+    """Move each parameter, run the measure, and put the parameter back.
+
+    ngspice carries on past an alter of a path that does not exist, which
+    would read as a zero sensitivity, so each move is read back and reported.
+    """
     for label, device, parameter, sigma, step in table:
         target = f"{device}[{parameter}]"
         session.add(f"let p0 = {target}")
         session.add(f"let pv = p0 + {sigma * step:.6e}")
         session.add(f"alter {target} = $&pv")
+        session.add(f"let moved = {target} - p0")
+        session.report(f"moved:{label}:{step:g}", "moved")
         measure(session, label)
         session.add(f"alter {target} = $&p0")
 
 
 def sensitivities(prefix, figure, baseline, results, table, scale=1.0):
-    """Terms of one figure: (perturbed - baseline) over the parameter step, times scale."""
+    """Terms of one figure: (perturbed - baseline) over the parameter's move, times scale."""
     terms = []
     for label, _, parameter, sigma, step in table:
         key = f"{prefix}:{label}"
         if key not in results:
             raise SensError(f"no result for {key}")
-        slope = (results[key] - baseline) / (sigma * step) * scale
+        # ngspice hands a vector to alter with six digits, so a move of a
+        # parameter near 1 (factuo) comes out a few percent off; the slope
+        # takes the move that was read back.
+        moved = results.get(f"moved:{label}:{step:g}")
+        if moved is None or abs(moved - sigma * step) > 0.1 * sigma * step:
+            raise SensError(f"{label} moved by {moved} instead of {sigma * step:.4g}")
+        slope = (results[key] - baseline) / moved * scale
         terms.append(estimator.Term(figure, label.rsplit(".", 1)[0], parameter, sigma, slope))
     return terms
 
@@ -124,12 +207,13 @@ def sensitivities(prefix, figure, baseline, results, table, scale=1.0):
 # --------------------------------------------------------------------------
 
 def read_path(folder, vdd):
-    """Clock to WL, clock to DOUT, and split and slope at SAE of a read after opposite data."""
+    """Clock to WL, clock to DOUT, and the wordline's window, split and slope on a read after opposite data."""
+    # The measured read starts at the second clock edge (20 ns) and DOUT is
+    # due 3.5 ns later, so the run stops at 25 ns.
+    vectors = "v(clk_in) v(dout) v(xtop.wl0) v(xtop.xcore.sae) v(xtop.xcore.xslice.bl0) v(xtop.xcore.xslice.blb0)"
     session = Session(folder, "read", [f'.include "{BENCHES / "read_path.inc"}"', f'.include "{BENCHES / "sens_stimulus.inc"}"',
-                                       ".param pattern=0", ".tran 10p {tstop}"])
-    session.add("save v(clk_in) v(dout) v(xtop.wl0) v(xtop.xcore.sae) v(xtop.xcore.xslice.dl) v(xtop.xcore.xslice.dlb)",
-                "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                "wrdata read.dat v(clk_in) v(dout) v(xtop.wl0) v(xtop.xcore.sae) v(xtop.xcore.xslice.dl) v(xtop.xcore.xslice.dlb)")
+                                       ".param pattern=0", ".tran 10p 25n"])
+    session.add(f"save {vectors}", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata read.dat {vectors}")
     session.run()
     data = read_wrdata(folder / "read.dat")
     return judge_read(data, vdd)
@@ -143,48 +227,73 @@ def judge_read(data, vdd):
         raise WaveformError("fewer than two clock edges")
     edge, period = edges[1], PERIOD_NS * 1e-9
     sae = first_crossing(time, vector(data, "v(xtop.xcore.sae)"), vdd / 2, "rise", edge, edge + period)
-    wordline = first_crossing(time, vector(data, "v(xtop.wl0)"), vdd / 2, "rise", edge, edge + period)
     dout = first_crossing(time, vector(data, "v(dout)"), vdd / 2, "either", edge, edge + period)
-    split, slope = split_at(time, vector(data, "v(xtop.xcore.xslice.dl)"), vector(data, "v(xtop.xcore.xslice.dlb)"), sae, 60e-12)
-    return {"clk_wl_ns": (wordline - edge) * 1e9, "tcq_ns": (dout - edge) * 1e9, "wl_sae_ns": (sae - wordline) * 1e9,
-            "split_v": abs(split), "slope_v_s": abs(slope)}
+    window = split_at_window_end(time, vector(data, "v(xtop.wl0)"), vector(data, "v(xtop.xcore.xslice.bl0)"),
+                                 vector(data, "v(xtop.xcore.xslice.blb0)"), vdd, SLOPE_SPAN, edge, edge + period / 2)
+    return {"clk_wl_ns": (window["rise"] - edge) * 1e9, "tcq_ns": (dout - edge) * 1e9, "wl_sae_ns": (sae - window["rise"]) * 1e9,
+            "window_ns": window["window"] * 1e9, "wl_off_sae_ps": (window["fall"] - sae) * 1e12,
+            "split_v": window["split"], "slope_v_s": window["slope"]}
 
 
 # --------------------------------------------------------------------------
 # Blocks
 # --------------------------------------------------------------------------
 
+def stop_after(run, moments, margin):
+    """Set the session's stop time to the later of the nominal run's one or two moments plus a margin."""
+    if len(moments) == 1:
+        latest = moments[0]
+    elif len(moments) == 2:
+        first, second = moments
+        latest = f"({first} ge {second}) * {first} + ({first} lt {second}) * {second}"
+    else:
+        raise ValueError("one or two moments")
+    run.add(f"let tend = {latest} + {margin:.3e}", 'set tstop = "$&tend"')
+
+
 def cell_block(folder, circuits, constants, vdd):
-    """Split at SAE against the read cell's six devices."""
+    """Split at the wordline's fall against the read cell's six devices.
+
+    The read starts from bitlines that the precharge has fully restored, so
+    one read of row 0 serves. At tt the split's sensitivity to the
+    pull-down's threshold came within 1% of the one after a read of row 1.
+    """
     column = netlist.subcircuit(circuits, "column")
     read_cell = next(name for name, nodes, model in column.instances if model.lower() == "bitcell" and "WL0" in nodes)
     devices = instance_devices(circuits, "bitcell", f"xcore.xslice.xcol0.{read_cell}")
     table = perturbations(devices, constants, STEP["cell"])
-    session = Session(folder, "cell", [f'.include "{BENCHES / "sens" / "cell.inc"}"', ".tran 50p 13n"])
-    session.add("save v(xcore.sae) v(xcore.xslice.dl) v(xcore.xslice.dlb)")
+    session = Session(folder, "cell", [f'.include "{BENCHES / "sens" / "cell.inc"}"', ".tran 10p 6n"])
+    session.add("save v(wl0) v(xcore.xslice.bl0) v(xcore.xslice.blb0)")
 
-    def measure(run, label):
-        run.add("tran 50p 13n",
-                f"meas tran tsae when v(xcore.sae)={vdd / 2:.4f} rise=2",
-                "meas tran vdl find v(xcore.xslice.dl) at=$&tsae",
-                "meas tran vdlb find v(xcore.xslice.dlb) at=$&tsae",
-                "let split = vdl - vdlb")
+    def measure(run, label, stop="$tstop"):
+        run.add(f"tran 10p {stop}",
+                f"meas tran twl when v(wl0)={0.1 * vdd:.4f} fall=1",
+                "meas tran vbl find v(xcore.xslice.bl0) at=$&twl",
+                "meas tran vblb find v(xcore.xslice.blb0) at=$&twl",
+                "let split = vbl - vblb")
         run.report(f"split:{label}", "split")
-        run.add("destroy all")
 
+    # The first run finds the stop time, and the baseline is run again to
+    # it, because a run with another stop time takes other time steps.
+    measure(session, "first", "6n")
+    stop_after(session, ["twl"], 100e-12)
+    session.add("destroy all")
     measure(session, "nominal")
-    alter_loop(session, table, measure)
+    session.add("destroy all")
+    alter_loop(session, table, lambda run, label: (measure(run, label), run.add("destroy all")))
     results = session.run()
     if "split:nominal" not in results:
         raise SensError("the cell session gave no nominal split")
     return sensitivities("split", "split", results["split:nominal"], results, table), results["split:nominal"]
 
 
-def timer_block(folder, circuits, constants, vdd):
-    """TSTART to SAE against the active replica cells and the timer devices that lie before SAE.
+def timer_devices(circuits):
+    """(path, device) of the timer's, the replica cells' and the sequencer tail's devices that set the window and SAE.
 
-    A timer device counts when its channel touches SAE, RWL or a node whose
-    voltage steers one of them, so the done flag and SAE_N drive are left out.
+    A timer device counts when its channel touches SAE, TDONE, RWL, a node
+    in series with one of them, or a node whose voltage steers one of them,
+    so the SAE_N driver is left out. The tail's kit cells are found by
+    tracing back from WL0 and TSTART in the bench.
     """
     replica = netlist.subcircuit(circuits, "replica_column")
     cell = netlist.subcircuit(circuits, "replica_cell")
@@ -202,31 +311,74 @@ def timer_block(folder, circuits, constants, vdd):
     if not active:
         raise SensError("no replica cell is on RWL")
     timer = netlist.subcircuit(circuits, "timer")
-    upstream = {"sae", "rwl"}
+    upstream = {"sae", "tdone", "rwl"}
     for _ in range(len(timer.devices)):
         for device in timer.devices:
-            if {device.drain.lower(), device.source.lower()} & upstream and device.gate.lower() not in ("vdd", "vss", "tstart"):
-                upstream.add(device.gate.lower())
+            channel = {device.drain.lower(), device.source.lower()}
+            if channel & upstream:
+                upstream |= channel - {"vdd", "vss"}
+                if device.gate.lower() not in ("vdd", "vss", "tstart"):
+                    upstream.add(device.gate.lower())
     devices = instance_devices(circuits, "timer", "xtim",
                                lambda device: bool({device.drain.lower(), device.source.lower()} & upstream))
     for name in active:
         devices += instance_devices(circuits, "replica_cell", f"xrep.{name}", lambda device: device.name in chosen)
-    table = perturbations(devices, constants, STEP["timer"])
-    session = Session(folder, "timer", [f'.include "{BENCHES / "sens" / "timer.inc"}"', ".tran 5p 4n"])
-    session.add("save v(tstart) v(sae)")
+    for name, model in driver_cone(bench_instances(BENCHES / "sens" / "timer.inc"), circuits, ["wl0", "tstart"],
+                                   SEQUENCER_INPUTS):
+        devices += instance_devices(circuits, model, name)
+    return devices
 
-    def measure(run, label):
-        run.add("tran 5p 4n",
-                f"meas tran tsae trig v(tstart) val={vdd / 2:.4f} rise=1 targ v(sae) val={vdd / 2:.4f} rise=1")
-        run.report(f"delay:{label}", "tsae")
-        run.add("destroy all")
 
+def timer_block(folder, circuits, constants, vdd):
+    """Spread of the wordline's window and of its WL to SAE delay against the timer path's devices."""
+    table = perturbations(timer_devices(circuits), constants, STEP["timer"])
+    session = Session(folder, "timer", [f'.include "{BENCHES / "sens" / "timer.inc"}"', ".tran 10p 8n"])
+    session.add("save v(wl0) v(sae)")
+
+    # Both edges are read at half VDD, where they are steep. Read at 10% of
+    # VDD on the curved tail of the fall, the crossing moved with the time
+    # steps, by up to 0.35 ps a run at a 10 ps step.
+    def measure(run, label, stop="$tstop"):
+        run.add(f"tran 10p {stop}",
+                f"meas tran twlr when v(wl0)={0.5 * vdd:.4f} rise=1",
+                f"meas tran twlf when v(wl0)={0.5 * vdd:.4f} fall=1",
+                f"meas tran tsae when v(sae)={0.5 * vdd:.4f} rise=1",
+                "let window = twlf - twlr",
+                "let delay = tsae - twlr")
+        run.report(f"window:{label}", "window")
+        run.report(f"delay:{label}", "delay")
+
+    measure(session, "first", "8n")
+    stop_after(session, ["twlf", "tsae"], 50e-12)
+    session.add("destroy all")
     measure(session, "nominal")
-    alter_loop(session, table, measure)
+    session.add("destroy all")
+    alter_loop(session, table, lambda run, label: (measure(run, label), run.add("destroy all")))
     results = session.run()
-    if "delay:nominal" not in results:
-        raise SensError("the timer session gave no nominal delay")
-    return sensitivities("delay", "timer_delay", results["delay:nominal"], results, table), results["delay:nominal"]
+    for key in ("window:nominal", "delay:nominal"):
+        if key not in results:
+            raise SensError(f"the timer session gave no {key}")
+    terms = sensitivities("window", "window", results["window:nominal"], results, table)
+    terms += sensitivities("delay", "timer_delay", results["delay:nominal"], results, table)
+    return terms, results["window:nominal"], results["delay:nominal"]
+
+
+def first_stage_gain(plus, minus, vdd):
+    """First stage's gain when the second stage leaves its reset, from runs at inputs of opposite sign.
+
+    The first stage inverts (DL above DLB discharges DI first), so the gain
+    is (DIB - DI) over (DL - DLB), and a stage wired the wrong way reads
+    negative.
+    """
+    readings = []
+    for data in (plus, minus):
+        time = vector(data, "time")
+        start = first_crossing(time, vector(data, "v(sae)"), vdd / 2, "rise")
+        moment = reset_exit(time, vector(data, "v(so)"), vector(data, "v(sob)"), 0.1 * vdd, start)
+        readings.append((value_at(time, vector(data, "v(xsa.dib)") - vector(data, "v(xsa.di)"), moment),
+                         value_at(time, vector(data, "v(dl)") - vector(data, "v(dlb)"), moment)))
+    (output_plus, input_plus), (output_minus, input_minus) = readings
+    return differential_gain(output_plus, output_minus, input_plus, input_minus)
 
 
 def amp_block(folder, circuits, constants, vdd, split):
@@ -236,34 +388,47 @@ def amp_block(folder, circuits, constants, vdd, split):
     regeneration, so the second stage's devices count, and is referred to
     the input by the same quantity's gain from the input.
     """
-    circuit = [f'.include "{BENCHES / "amp_fixture.inc"}"', ".tran 5p 3n"]
+    circuit = [f'.include "{BENCHES / "amp_fixture.inc"}"', ".tran 5p 4n"]
     probe = 0.2e-3
+    vectors = "v(so) v(sob) v(sae) v(dout) v(xsa.di) v(xsa.dib) v(dl) v(dlb)"
 
     def set_input(run, difference):
         high, low = vdd, vdd - abs(difference)
         run.add(f"alter vbl dc = {high if difference >= 0 else low:.6f}", f"alter vblb dc = {low if difference >= 0 else high:.6f}")
 
-    # fixed time, from the response to a small input
+    # The fixture releases precharge at 0.5 ns and the enable at 1 ns. Each
+    # run here starts them 0.7 ns sooner, which moved SAE by exactly 0.7 ns
+    # and left SO at SAE unchanged at tt, and saves a fifth of the run time.
+    early = [f"alter @vpre[pwl] = [ 0 0 0.05n 0 0.15n {vdd:.4f} ]", f"alter @ven[pwl] = [ 0 0 0.3n 0 0.4n {vdd:.4f} ]"]
+
+    # fixed time, first stage's gain and DOUT's time, nominal
     first = Session(folder, "amp_gain", circuit)
-    first.add("save v(so) v(sob) v(sae) v(dout)")
-    for label, difference in (("zero", 0.0), ("probe", probe)):
+    first.add(f"save {vectors}", *early)
+    for label, difference in (("zero", 0.0), ("probe", probe), ("plus", GAIN_INPUT), ("minus", -GAIN_INPUT), ("read", split)):
         set_input(first, difference)
-        first.add("tran 5p 3n", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"wrdata amp_{label}.dat v(so) v(sob) v(sae)", "destroy all")
+        first.add("tran 5p 4n", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                  f"wrdata amp_{label}.dat {vectors}", "destroy all")
     first.run()
     zero, moved = read_wrdata(folder / "amp_zero.dat"), read_wrdata(folder / "amp_probe.dat")
     time = vector(zero, "time")
     change = (vector(moved, "v(so)") - vector(moved, "v(sob)")) - (vector(zero, "v(so)") - vector(zero, "v(sob)"))
     start = first_crossing(time, vector(zero, "v(sae)"), vdd / 2, "rise")
     fixed = first_crossing(time, abs(change), 0.02 * vdd, "rise", start)
+    gain_first = first_stage_gain(read_wrdata(folder / "amp_plus.dat"), read_wrdata(folder / "amp_minus.dat"), vdd)
+    read = read_wrdata(folder / "amp_read.dat")
+    read_time = vector(read, "time")
+    dout = first_crossing(read_time, vector(read, "v(dout)"), vdd / 2, "rise",
+                          first_crossing(read_time, vector(read, "v(sae)"), vdd / 2, "rise"))
 
     devices = instance_devices(circuits, "sense_amp", "xsa") + instance_devices(circuits, "outlatch", "xol")
     table = perturbations(devices, constants, STEP["amp"])
+    delay_table = perturbations(devices, constants, STEP["amp_delay"])
     session = Session(folder, "amp", circuit)
-    session.add("save v(so) v(sob) v(sae) v(dout)")
+    session.add("save v(so) v(sob) v(sae) v(dout)", *early)
 
     # each run stops soon after what it measures
     until = fixed + 50e-12
+    until_dout = dout + max(100e-12, 0.2 * (dout - start))
 
     def offset_run(run, label, difference):
         set_input(run, difference)
@@ -272,17 +437,18 @@ def amp_block(folder, circuits, constants, vdd, split):
         run.report(f"q:{label}", "q")
         run.add("destroy all")
 
-    def measure(run, label):
-        offset_run(run, label, 0.0)
+    def delay_run(run, label):
         set_input(run, split)
-        run.add(f"tran 10p {start + 2e-9:.4e}",
+        run.add(f"tran 10p {until_dout:.4e}",
                 f"meas tran tdout trig v(sae) val={vdd / 2:.4f} rise=1 targ v(dout) val={vdd / 2:.4f} rise=1")
         run.report(f"delay:{label}", "tdout")
         run.add("destroy all")
 
-    measure(session, "nominal")
+    offset_run(session, "nominal", 0.0)
     offset_run(session, "probe", probe)
-    alter_loop(session, table, measure)
+    delay_run(session, "nominal")
+    alter_loop(session, table, lambda run, label: offset_run(run, label, 0.0))
+    alter_loop(session, delay_table, delay_run)
     results = session.run()
     for key in ("q:nominal", "q:probe", "delay:nominal"):
         if key not in results:
@@ -292,8 +458,10 @@ def amp_block(folder, circuits, constants, vdd, split):
         raise SensError("the amplifier shows no gain at the fixed time")
     # An input offset that raises SO acts like a positive input; the offset is its negative.
     offset = sensitivities("q", "offset", results["q:nominal"], results, table, scale=-1.0 / gain)
-    delay = sensitivities("delay", "amp_delay", results["delay:nominal"], results, table)
-    return offset + delay, -results["q:nominal"] / gain, results["delay:nominal"], fixed - start
+    delay = sensitivities("delay", "amp_delay", results["delay:nominal"], results, delay_table)
+    nominal = {"offset_mean_v": -results["q:nominal"] / gain, "amp_delay_s": results["delay:nominal"],
+               "fixed_after_sae_s": fixed - start, "stage1_gain": gain_first}
+    return offset + delay, nominal
 
 
 # --------------------------------------------------------------------------
@@ -315,32 +483,33 @@ def stage_of(device_label, circuits):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    circuits = netlist.read(os.environ["SIGNOFF_NETLIST"])
+    # the supplied netlist's own copies of kit cells take precedence
+    circuits = netlist.read(Path(os.environ["PDK_ROOT"], STDCELLS)) | netlist.read(os.environ["SIGNOFF_NETLIST"])
     for level in ("column.sp", "replica_column.sp"):
         circuits |= netlist.read(ROOT / "top" / level)
     constants = netlist.mismatch_constants(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"))
 
     read = read_path(folder, vdd)
     cell_terms, cell_split = cell_block(folder, circuits, constants, vdd)
-    timer_terms, timer_delay = timer_block(folder, circuits, constants, vdd)
-    amp_terms, offset_mean, amp_delay, fixed_after_sae = amp_block(folder, circuits, constants, vdd, read["split_v"])
+    timer_terms, window, timer_delay = timer_block(folder, circuits, constants, vdd)
+    amp_terms, amp_nominal = amp_block(folder, circuits, constants, vdd, read["split_v"])
 
     terms = cell_terms + timer_terms + amp_terms
     estimator.write_sensitivities(folder / "sensitivities.csv", terms)
-    nominal = {**read, "cell_split_v": cell_split, "timer_delay_s": timer_delay, "offset_mean_v": offset_mean,
-               "amp_delay_s": amp_delay, "fixed_after_sae_s": fixed_after_sae}
+    nominal = {**read, "cell_split_v": cell_split, "timer_window_s": window, "timer_delay_s": timer_delay, **amp_nominal}
     estimator.write_nominal(folder / "nominal.csv", nominal)
     report(estimator.read_sensitivities(folder / "sensitivities.csv"), estimator.read_nominal(folder / "nominal.csv"), circuits)
 
 
 def report(terms, nominal, circuits):
     sigma_os = estimator.sigma(terms, "offset")
-    sigma_t = estimator.sigma(terms, "timer_delay")
+    sigma_t = estimator.sigma(terms, "window")
+    sigma_wl_sae = estimator.sigma(terms, "timer_delay")
     sigma_cell = estimator.sigma(terms, "split")
     slope, split = nominal["slope_v_s"], nominal["split_v"]
     sigma_margin = estimator.margin_sigma(sigma_os, slope, sigma_t, sigma_cell)
     cp_margin, cpk_margin = estimator.margin_capability(split, nominal["offset_mean_v"], sigma_margin)
-    sigma_tcq = estimator.root_sum_square(sigma_t, estimator.sigma(terms, "amp_delay"))
+    sigma_tcq = estimator.root_sum_square(sigma_wl_sae, estimator.sigma(terms, "amp_delay"))
     cpk_tcq = estimator.clock_to_data_capability(nominal["tcq_ns"] * 1e-9, sigma_tcq, TCQ_LIMIT_NS * 1e-9)
     cpk_global, limiting = estimator.global_cpk({"margin": cpk_margin, "tcq": cpk_tcq})
 
@@ -361,8 +530,12 @@ def report(terms, nominal, circuits):
         "sigma_os_stage2_mv": stages.get("stage2", 0.0) ** 0.5 * 1e3,
         "sigma_os_latch_mv": stages.get("latch", 0.0) ** 0.5 * 1e3,
         "offset_mean_mv": nominal["offset_mean_v"] * 1e3,
+        "stage1_gain": nominal["stage1_gain"],
         "split_mv": split * 1e3,
         "slope_mv_ns": slope * 1e-6,
+        "window_ns": nominal["window_ns"],
+        "timer_window_ns": nominal["timer_window_s"] * 1e9,
+        "wl_off_after_sae_ps": nominal["wl_off_sae_ps"],
         "sigma_t_ps": sigma_t * 1e12,
         "s_sigma_t_mv": slope * sigma_t * 1e3,
         "sigma_cell_mv": sigma_cell * 1e3,
@@ -372,6 +545,7 @@ def report(terms, nominal, circuits):
         "tcq_nominal_ns": nominal["tcq_ns"],
         "clk_wl_ns": nominal["clk_wl_ns"],
         "wl_sae_ns": nominal["wl_sae_ns"],
+        "sigma_wl_sae_ps": sigma_wl_sae * 1e12,
         "sigma_tcq_ps": sigma_tcq * 1e12,
         "cpk_tcq": cpk_tcq,
         "cpk_global": cpk_global,
@@ -382,6 +556,8 @@ def report(terms, nominal, circuits):
     print(f"limiting figure: {limiting}")
     for device, share in estimator.components(offset, "offset")[:6]:
         print(f"offset share of {device}: {share * 1e3:.3f} mV")
+    for device, share in estimator.components(terms, "window")[:6]:
+        print(f"window share of {device}: {share * 1e12:.3f} ps")
 
 
 if __name__ == "__main__":

@@ -123,3 +123,55 @@ def settled(early, late, tolerance):
     if late == 0:
         raise WaveformError("the later reading is zero")
     return abs(early - late) / abs(late) <= tolerance
+
+
+# --------------------------------------------------------------------------
+# Wordline window
+# --------------------------------------------------------------------------
+
+def wordline_window(time, wordline, vdd, start=-math.inf, stop=math.inf):
+    """Rise through half of VDD, start of the fall (90% of VDD) and end of the fall (10%) of one wordline pulse."""
+    rise = first_crossing(time, wordline, 0.5 * vdd, "rise", start, stop)
+    falling = first_crossing(time, wordline, 0.9 * vdd, "fall", rise, stop)
+    fall = first_crossing(time, wordline, 0.1 * vdd, "fall", falling, stop)
+    return rise, falling, fall
+
+
+def split_at_window_end(time, wordline, high, low, vdd, span, start=-math.inf, stop=math.inf):
+    """Split when the wordline falls through 10% of VDD, and the bitline slope before the fall.
+
+    The slope is fitted over the span that ends where the wordline starts to
+    fall, because a shift of the whole falling edge moves the split by the
+    full cell current. The split comes back positive whichever bitline
+    falls, and the slope takes the same sign, so a split that shrinks before
+    the fall gives a negative slope.
+    """
+    rise, falling, fall = wordline_window(time, wordline, vdd, start, stop)
+    difference = high - low
+    split = value_at(time, difference, fall)
+    if split == 0:
+        raise WaveformError(f"no split at {fall:g}")
+    sign = 1.0 if split > 0 else -1.0
+    slope = slope_at(time, difference, falling - span / 2, span)
+    return {"rise": rise, "fall": fall, "window": fall - rise, "split": sign * split, "slope": sign * slope}
+
+
+# --------------------------------------------------------------------------
+# Sense amplifier stages
+# --------------------------------------------------------------------------
+
+def reset_exit(time, out, out_b, level, start=-math.inf):
+    """First moment after start at which either output of a latch rises through level."""
+    moments = [found[0] for found in (crossings(time, out, level, "rise", start), crossings(time, out_b, level, "rise", start))
+               if found]
+    if not moments:
+        raise WaveformError(f"neither output rises through {level:g} after {start:g}")
+    return min(moments)
+
+
+def differential_gain(output_plus, output_minus, input_plus, input_minus):
+    """Gain from two readings at inputs of opposite sign, which cancels a stage's own offset."""
+    change = input_plus - input_minus
+    if change == 0:
+        raise WaveformError("the two inputs are equal")
+    return (output_plus - output_minus) / change

@@ -1,0 +1,132 @@
+===========================
+Trasens crossing runs
+===========================
+
+1. Runs
+=======
+
+The five corners of the specification put the slow process cold and hot
+at low supply and the fast process hot at high supply. The runs below
+cover the crossings that those corners leave out. Each block's shortest
+bench and the whole column ran once at each, outside CI, by
+``make crossings`` (configuration ``crossings/crossings.toml``), in the run
+named F: 2026-12-25, 18:08 to 18:17 UTC, on the schematic with estimated
+wire loads, with the circuits of the commit that added this file. The
+column read the checkerboard (pattern 0) once at each crossing. The offset
+bench ran without mismatch, so its figure is the systematic offset only.
+
+The table lists the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - fs_cold
+     - fs
+     - 1.08 V
+     - -40 C
+     - typical
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ff_low_hot
+     - ff
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+
+2. Figures
+==========
+
+The table gives the main figures of run F. Every read was correct, no cell
+flipped during the column run or asleep, and clock to data stayed within
+the specification's 3.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read errors
+     - Clock to data
+     - WL fall after SAE
+     - Droop
+     - Cell read current
+     - Read bump
+     - Leakage asleep
+     - VSSA asleep
+     - Retention flips
+   * - fs_cold
+     - 0
+     - 2.48 ns
+     - -58 ps
+     - 302 mV
+     - 43.5 uA
+     - 181 mV
+     - 1.17 nA
+     - 224 mV
+     - 0
+   * - ff_cold
+     - 0
+     - 1.38 ns
+     - -25 ps
+     - 419 mV
+     - 90.0 uA
+     - 215 mV
+     - 7.31 nA
+     - 252 mV
+     - 0
+   * - ff_low_hot
+     - 0
+     - 2.22 ns
+     - -34 ps
+     - 315 mV
+     - 44.5 uA
+     - 190 mV
+     - 87.7 nA
+     - 257 mV
+     - 0
+   * - ss_bcs
+     - 0
+     - 3.21 ns
+     - -61 ps
+     - 281 mV
+     - 27.9 uA
+     - 163 mV
+     - 7.80 nA
+     - 243 mV
+     - 0
+   * - ff_wcs
+     - 0
+     - 1.40 ns
+     - -25 ps
+     - 393 mV
+     - 90.0 uA
+     - 215 mV
+     - 7.31 nA
+     - 252 mV
+     - 0
+
+3. Misses
+=========
+
+No block stopped working at a crossing. The leakage at ff_low_hot
+(87.7 nA) is above the specification's 40 nA, as it is at ff_hot, where
+the specification sets that limit; it is listed with the leakage row in
+the pending list. The systematic offset was below 0.05 mV at every
+crossing.

@@ -1,0 +1,44 @@
+# ==========================================================================
+# layout.mk  drawn core cells, rule measurements and picture
+# ==========================================================================
+
+KLAYOUT       ?= klayout
+LAYOUT_KIT     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_CELLS   = precharge colmux sense_amp
+LAYOUT_GDS     = $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: layout layout_rules layout_picture
+
+# --------------------------------------------------------------------------
+# Cells
+# --------------------------------------------------------------------------
+# The kit's PCells load through KLAYOUT_PATH. Sizes are read from the
+# schematics, so a resized cell is redrawn.
+
+layout: $(LAYOUT_GDS)
+
+# The kit's PCell library writes preprocessed copies of its modules into the
+# temporary folder and deletes them after loading, so two draws at once (a
+# planted fault's build beside another) race on the same files. Each draw
+# gets its own folder.
+$(LAYOUT_GDS) &: layout/core.py $(LAYOUT_CELLS:%=cells/%.sp)
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
+	@scratch=$$(mktemp -d) && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/core.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
+
+# --------------------------------------------------------------------------
+# LU.b, M1.e and M2.e measured apart from the kit's deck
+# --------------------------------------------------------------------------
+
+layout_rules: $(LAYOUT_GDS)
+	$(KLAYOUT) -zz -r layout/rules.py
+
+# --------------------------------------------------------------------------
+# Picture for the documents
+# --------------------------------------------------------------------------
+
+layout_picture: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT_GDS) layout/picture.py
+	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/picture.py

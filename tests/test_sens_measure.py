@@ -1,0 +1,317 @@
+# ==========================================================================
+# test_sens_measure.py  window, gain and path helpers of the sensitivity bench
+# ==========================================================================
+
+import os
+from pathlib import Path
+
+import numpy
+import pytest
+
+from trasens import netlist, sens, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+TIME = numpy.linspace(0, 4e-9, 4001)
+
+
+def _ramp(time, start, stop, low, high):
+    return numpy.interp(time, [start, stop], [low, high])
+
+
+def _wordline(rise_start=1.0e-9, fall_start=1.6e-9, edge=0.1e-9):
+    """A trapezoid: 50% up at rise_start + edge/2, 90% down at fall_start + edge/10, 10% at fall_start + 0.9 edge."""
+    up = _ramp(TIME, rise_start, rise_start + edge, 0.0, VDD)
+    down = _ramp(TIME, fall_start, fall_start + edge, 0.0, VDD)
+    return up - down
+
+
+def _bitline(start, stop, slope):
+    """Falls from VDD at slope between start and stop, flat elsewhere."""
+    return VDD - slope * (numpy.clip(TIME, start, stop) - start)
+
+
+# --------------------------------------------------------------------------
+# Wordline window, split and slope
+# --------------------------------------------------------------------------
+
+def test_window_edges_of_a_trapezoid():
+    rise, falling, fall = waveform.wordline_window(TIME, _wordline(), VDD)
+    assert rise == pytest.approx(1.05e-9, abs=1e-13)
+    assert falling == pytest.approx(1.61e-9, abs=1e-13)
+    assert fall == pytest.approx(1.69e-9, abs=1e-13)
+
+
+def test_split_at_the_fall_and_slope_before_it():
+    low = _bitline(1.05e-9, 1.61e-9, 0.2e9)
+    found = waveform.split_at_window_end(TIME, _wordline(), numpy.full_like(TIME, VDD), low, VDD, 60e-12)
+    assert found["split"] == pytest.approx(0.2e9 * 0.56e-9, rel=1e-6)
+    assert found["slope"] == pytest.approx(0.2e9, rel=1e-3)
+    assert found["window"] == pytest.approx(0.64e-9, abs=1e-13)
+    assert found["rise"] == pytest.approx(1.05e-9, abs=1e-13)
+    assert found["fall"] == pytest.approx(1.69e-9, abs=1e-13)
+
+
+def test_split_is_read_at_the_end_of_the_fall():
+    # The bitline keeps falling through the wordline's edge, so reading at the
+    # start of the fall or at its middle would give less.
+    low = _bitline(1.05e-9, 2.0e-9, 0.2e9)
+    found = waveform.split_at_window_end(TIME, _wordline(), numpy.full_like(TIME, VDD), low, VDD, 60e-12)
+    assert found["split"] == pytest.approx(0.2e9 * 0.64e-9, rel=1e-6)
+
+
+def test_split_and_slope_do_not_depend_on_which_bitline_falls():
+    low = _bitline(1.05e-9, 1.61e-9, 0.2e9)
+    high = numpy.full_like(TIME, VDD)
+    one = waveform.split_at_window_end(TIME, _wordline(), high, low, VDD, 60e-12)
+    other = waveform.split_at_window_end(TIME, _wordline(), low, high, VDD, 60e-12)
+    assert other == pytest.approx(one)
+
+
+def test_split_that_shrinks_before_the_fall_gives_a_negative_slope():
+    low = _bitline(1.05e-9, 1.4e-9, 0.4e9) + 0.1e9 * (numpy.clip(TIME, 1.4e-9, 1.61e-9) - 1.4e-9)
+    found = waveform.split_at_window_end(TIME, _wordline(), numpy.full_like(TIME, VDD), low, VDD, 60e-12)
+    assert found["split"] > 0
+    assert found["slope"] == pytest.approx(-0.1e9, rel=1e-3)
+
+
+def test_wordline_that_never_falls_fails():
+    stuck = _ramp(TIME, 1.0e-9, 1.1e-9, 0.0, VDD)
+    with pytest.raises(waveform.WaveformError):
+        waveform.split_at_window_end(TIME, stuck, numpy.full_like(TIME, VDD), _bitline(1e-9, 2e-9, 0.2e9), VDD, 60e-12)
+
+
+def test_no_split_fails():
+    high = numpy.full_like(TIME, VDD)
+    with pytest.raises(waveform.WaveformError, match="no split"):
+        waveform.split_at_window_end(TIME, _wordline(), high, high.copy(), VDD, 60e-12)
+
+
+def _read_run(sae_time=21.3e-9):
+    """Two clock edges, a wordline from 20.7 to 21.2 ns on the second, and a bitline falling at 0.4 V/ns."""
+    time = numpy.linspace(0, 25e-9, 25001)
+    clock = _ramp(time, 9.95e-9, 10.05e-9, 0, VDD) - _ramp(time, 14.95e-9, 15.05e-9, 0, VDD) + _ramp(time, 19.95e-9, 20.05e-9, 0, VDD)
+    wordline = _ramp(time, 20.65e-9, 20.75e-9, 0, VDD) - _ramp(time, 21.15e-9, 21.25e-9, 0, VDD)
+    low = VDD - 0.4e9 * (numpy.clip(time, 20.7e-9, 21.16e-9) - 20.7e-9)
+    return {"time": time, "v(clk_in)": clock, "v(xtop.wl0)": wordline, "v(xtop.xcore.sae)": _ramp(time, sae_time - 0.05e-9, sae_time + 0.05e-9, 0, VDD),
+            "v(dout)": VDD - _ramp(time, 21.95e-9, 22.05e-9, 0, VDD),
+            "v(xtop.xcore.xslice.bl0)": low, "v(xtop.xcore.xslice.blb0)": numpy.full_like(time, VDD)}
+
+
+def test_read_figures_of_the_second_read():
+    figures = sens.judge_read(_read_run(), VDD)
+    assert figures["clk_wl_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["tcq_ns"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["wl_sae_ns"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["window_ns"] == pytest.approx(0.54, abs=1e-3)
+    assert figures["wl_off_sae_ps"] == pytest.approx(-60, abs=1)
+    assert figures["split_v"] == pytest.approx(0.4 * 0.46, rel=1e-3)
+    assert figures["slope_v_s"] == pytest.approx(0.4e9, rel=1e-3)
+
+
+def test_read_with_the_wordline_off_after_sae():
+    assert sens.judge_read(_read_run(21.1e-9), VDD)["wl_off_sae_ps"] == pytest.approx(140, abs=1)
+
+
+def test_read_without_sae_fails():
+    run = _read_run()
+    run["v(xtop.xcore.sae)"] = numpy.zeros_like(run["time"])
+    with pytest.raises(waveform.WaveformError):
+        sens.judge_read(run, VDD)
+    del run["v(dout)"]
+    with pytest.raises(waveform.WaveformError):
+        sens.judge_read(run, VDD)
+
+
+# --------------------------------------------------------------------------
+# Latch reset exit and first-stage gain
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(2.0e-9, 2.1e-9), (2.1e-9, 2.0e-9)])
+def test_reset_exit_takes_the_earlier_output(first, second):
+    out = _ramp(TIME, first - 0.05e-9, first + 0.05e-9, 0.0, VDD)
+    out_b = _ramp(TIME, second - 0.05e-9, second + 0.05e-9, 0.0, VDD)
+    assert waveform.reset_exit(TIME, out, out_b, VDD / 2) == pytest.approx(2.0e-9, abs=1e-13)
+
+
+def test_reset_exit_ignores_edges_before_start_and_fails_without_one():
+    out = _ramp(TIME, 0.95e-9, 1.05e-9, 0.0, VDD)
+    flat = numpy.zeros_like(TIME)
+    assert waveform.reset_exit(TIME, out, flat, VDD / 2) == pytest.approx(1.0e-9, abs=1e-13)
+    with pytest.raises(waveform.WaveformError):
+        waveform.reset_exit(TIME, out, flat, VDD / 2, start=1.5e-9)
+
+
+def test_differential_gain_cancels_offset():
+    assert waveform.differential_gain(0.022, -0.018, 0.005, -0.005) == pytest.approx(4.0)
+    assert waveform.differential_gain(-0.018, 0.022, -0.005, 0.005) == pytest.approx(4.0)
+    assert waveform.differential_gain(-0.02, 0.02, 0.005, -0.005) == pytest.approx(-4.0)
+    with pytest.raises(waveform.WaveformError):
+        waveform.differential_gain(0.02, -0.02, 0.005, 0.005)
+
+
+def _amplifier_run(sign, gain, exit_time, offset=0.0):
+    """A run whose first stage grows linearly after SAE and whose SO leaves reset at exit_time."""
+    sae_time = 1.0e-9
+    signal = 5e-3 * sign
+    first = (gain * signal + offset) * numpy.clip(TIME - sae_time, 0, None) / (exit_time - sae_time)
+    rail = numpy.full_like(TIME, VDD)
+    so = _ramp(TIME, exit_time - 0.1e-9, exit_time + 0.1e-9, 0.0, 0.2 * VDD)
+    return {"time": TIME, "v(sae)": _ramp(TIME, 0.95e-9, 1.05e-9, 0.0, VDD),
+            "v(so)": so if sign > 0 else numpy.zeros_like(TIME), "v(sob)": so if sign < 0 else numpy.zeros_like(TIME),
+            "v(xsa.di)": rail - first / 2, "v(xsa.dib)": rail + first / 2,
+            "v(dl)": rail + signal / 2, "v(dlb)": rail - signal / 2}
+
+
+def test_first_stage_gain_at_reset_exit():
+    plus, minus = _amplifier_run(1, 4.0, 2.0e-9, 2e-3), _amplifier_run(-1, 4.0, 2.0e-9, 2e-3)
+    assert sens.first_stage_gain(plus, minus, VDD) == pytest.approx(4.0, rel=1e-3)
+    assert sens.first_stage_gain(minus, plus, VDD) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_first_stage_gain_is_read_when_the_latch_leaves_reset():
+    # First stage still growing after the exit: a later reading gives more.
+    plus, minus = _amplifier_run(1, 3.0, 1.6e-9), _amplifier_run(-1, 3.0, 1.6e-9)
+    assert sens.first_stage_gain(plus, minus, VDD) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_first_stage_gain_without_a_vector_fails():
+    plus, minus = _amplifier_run(1, 4.0, 2.0e-9), _amplifier_run(-1, 4.0, 2.0e-9)
+    del minus["v(xsa.dib)"]
+    with pytest.raises(waveform.WaveformError):
+        sens.first_stage_gain(plus, minus, VDD)
+
+
+# --------------------------------------------------------------------------
+# Devices on the window's path
+# --------------------------------------------------------------------------
+
+def _kit_and_cells():
+    stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    circuits = netlist.read(stdcells)
+    for path in sorted((ROOT / "cells").glob("*.sp")) + [ROOT / "top" / "replica_column.sp"]:
+        circuits |= netlist.read(path)
+    return circuits
+
+
+def test_driver_cone_of_the_timer_bench():
+    instances = sens.bench_instances(ROOT / "benches" / "sens" / "timer.inc")
+    cone = sens.driver_cone(instances, _kit_and_cells(), ["wl0", "tstart"], sens.SEQUENCER_INPUTS)
+    drivers = {name: model for name, model in cone}
+    by_output = {nodes[0]: name for name, nodes, model in instances if model.startswith("sg13g2_")}
+    for net in ("wl0", "wl_n0", "tstart", "tstart_n", "enable", "enable_n", "tdone_n"):
+        assert by_output[net] in drivers, net
+    assert len(drivers) == 7
+    assert drivers[by_output["wl0"]] == "sg13g2_nor2_2"
+    assert drivers[by_output["tstart"]] == "sg13g2_nor2_2"
+    assert drivers[by_output["wl_n0"]] == drivers[by_output["tstart_n"]] == "sg13g2_nand3_1"
+
+
+def test_driver_cone_stops_at_the_sequencer_inputs():
+    circuits = _kit_and_cells()
+    instances = [("xa", ["wl", "mid", "vdd", "0"], "sg13g2_inv_1"), ("xb", ["mid", "row_high", "vdd", "0"], "sg13g2_inv_1"),
+                 ("xc", ["row_high", "clk", "vdd", "0"], "sg13g2_inv_1"), ("xt", ["hi", "vdd", "0"], "sg13g2_tiehi"),
+                 ("xd", ["other", "hi", "vdd", "0"], "sg13g2_inv_1")]
+    assert sens.driver_cone(instances, circuits, ["wl"], {"row_high"}) == [("xa", "sg13g2_inv_1"), ("xb", "sg13g2_inv_1")]
+    assert len(sens.driver_cone(instances, circuits, ["wl"], set())) == 3
+    assert sens.driver_cone(instances, circuits, ["other"], set()) == [("xd", "sg13g2_inv_1")]
+
+
+def test_driver_cone_fails_on_an_undriven_end_or_unknown_cell():
+    circuits = _kit_and_cells()
+    with pytest.raises(sens.SensError, match="drives"):
+        sens.driver_cone([("xa", ["wl", "a", "vdd", "0"], "sg13g2_inv_1")], circuits, ["other"], set())
+    with pytest.raises(netlist.NetlistError):
+        sens.driver_cone([("xa", ["wl", "a", "vdd", "0"], "sg13g2_no_such_cell")], circuits, ["wl"], set())
+    with pytest.raises(sens.SensError, match="ports"):
+        sens.driver_cone([("xa", ["wl", "a", "0"], "sg13g2_inv_1")], circuits, ["wl"], set())
+
+
+def test_missing_bench_file_fails(tmp_path):
+    with pytest.raises(sens.SensError):
+        sens.bench_instances(tmp_path / "absent.inc")
+    (tmp_path / "empty.inc").write_text("* nothing\nV1 a 0 1\n")
+    with pytest.raises(sens.SensError):
+        sens.bench_instances(tmp_path / "empty.inc")
+
+
+def test_timer_devices_set_the_window_and_sae():
+    circuits = _kit_and_cells()
+    devices = sens.timer_devices(circuits)
+    timer = [device for path, device in devices if path == "xtim"]
+    channels = [{device.drain.lower(), device.source.lower()} for device in timer]
+    assert any("tdone" in channel for channel in channels)
+    assert any("sae" in channel for channel in channels)
+    assert not any(channel & {"iso", "sae_n"} for channel in channels)
+    replica = [path for path, _ in devices if path.startswith("xrep.")]
+    assert replica and all(path.startswith("xrep.") for path in replica)
+    kit = {path for path, _ in devices if not path.startswith(("xtim", "xrep."))}
+    assert kit == {name for name, _ in sens.driver_cone(sens.bench_instances(ROOT / "benches" / "sens" / "timer.inc"),
+                                                         circuits, ["wl0", "tstart"], sens.SEQUENCER_INPUTS)}
+
+
+def test_stop_after_takes_the_later_moment():
+    session = sens.Session(Path("."), "probe", [])
+    sens.stop_after(session, ["a", "b"], 1e-10)
+    assert session.control[-2] == "let tend = (a ge b) * a + (a lt b) * b + 1.000e-10"
+    assert session.control[-1] == 'set tstop = "$&tend"'
+    with pytest.raises(ValueError):
+        sens.stop_after(session, [], 1e-10)
+
+
+# --------------------------------------------------------------------------
+# Sensitivities from a session's results
+# --------------------------------------------------------------------------
+
+TABLE = [("xa.m1.delvto", "@n.xa.m1.nsg13_lv_nmos", "delvto", 0.01, 0.1), ("xa.m2.w", "@n.xa.m2.nsg13_lv_nmos", "w", 4e-9, 1.0)]
+
+
+def _results(**changes):
+    results = {"d:nominal": 1.0, "d:xa.m1.delvto": 1.002, "d:xa.m2.w": 0.999,
+               "moved:xa.m1.delvto:0.1": 0.001, "moved:xa.m2.w:1": 4e-9}
+    results.update(changes)
+    return results
+
+
+def test_sensitivity_is_change_over_the_move():
+    terms = sens.sensitivities("d", "delay", 1.0, _results(), TABLE)
+    assert [(term.device, term.parameter) for term in terms] == [("xa.m1", "delvto"), ("xa.m2", "w")]
+    assert terms[0].sensitivity == pytest.approx(2.0)
+    assert terms[1].sensitivity == pytest.approx(-0.25e6)
+    assert terms[0].contribution == pytest.approx(0.02)
+    scaled = sens.sensitivities("d", "offset", 1.0, _results(), TABLE, scale=-0.5)
+    assert scaled[0].sensitivity == pytest.approx(-1.0)
+
+
+def test_sensitivity_takes_the_move_that_was_read_back():
+    terms = sens.sensitivities("d", "delay", 1.0, _results(**{"moved:xa.m1.delvto:0.1": 0.00104}), TABLE)
+    assert terms[0].sensitivity == pytest.approx(0.002 / 0.00104)
+
+
+@pytest.mark.parametrize("changes", [{"moved:xa.m2.w:1": 8e-9}, {"moved:xa.m2.w:1": 0.0}, {"moved:xa.m1.delvto:0.1": 0.01},
+                                     {"moved:xa.m1.delvto:0.1": -0.001}])
+def test_parameter_that_did_not_move_as_asked_fails(changes):
+    with pytest.raises(sens.SensError, match="moved"):
+        sens.sensitivities("d", "delay", 1.0, _results(**changes), TABLE)
+
+
+def test_missing_result_or_move_fails():
+    results = _results()
+    del results["moved:xa.m2.w:1"]
+    with pytest.raises(sens.SensError):
+        sens.sensitivities("d", "delay", 1.0, results, TABLE)
+    results = _results()
+    del results["d:xa.m1.delvto"]
+    with pytest.raises(sens.SensError, match="no result"):
+        sens.sensitivities("d", "delay", 1.0, results, TABLE)
+
+
+def test_alter_loop_reports_each_move_under_the_key_that_sensitivities_reads():
+    session = sens.Session(Path("."), "probe", [])
+    sens.alter_loop(session, TABLE, lambda run, label: run.add(f"* measure {label}"))
+    assert 'echo "SENS moved:xa.m1.delvto:0.1 $&moved"' in session.control
+    assert 'echo "SENS moved:xa.m2.w:1 $&moved"' in session.control
+    first = session.control.index("alter @n.xa.m1.nsg13_lv_nmos[delvto] = $&pv")
+    assert session.control[first + 3] == "* measure xa.m1.delvto"
+    assert session.control[first + 4] == "alter @n.xa.m1.nsg13_lv_nmos[delvto] = $&p0"
+    assert "let pv = p0 + 1.000000e-03" in session.control

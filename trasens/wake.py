@@ -1,0 +1,80 @@
+# ==========================================================================
+# wake.py  first reads after sleep and the array source level
+# ==========================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from trasens import readorder
+from trasens.waveform import WaveformError, clock_to_data, crossings, read_wrdata, value_at, vector
+
+FIRST_READ = 1
+SAMPLE_BEFORE_EDGE_NS = 0.5
+VSSA = "v(xtop.xcore.vssa)"
+
+
+def reads(pattern):
+    """(row, column, expected DOUT) of each read after wake-up, every one flipping DOUT."""
+    return [(row, column, readorder.stored(row, column, pattern)) for row, column in [(5, 1), (5, 0), (14, 0)]]
+
+
+def judge(data, vdd):
+    """Figures of one wake-up run, from its waveforms."""
+    time = vector(data, "time")
+    period = readorder.PERIOD_NS * 1e-9
+    pattern = int(round(float(vector(data, "v(pat)")[0])))
+    if pattern not in (0, 1):
+        raise WaveformError(f"pattern {pattern} is neither 0 nor 1")
+    sequence = reads(pattern)
+    edges = crossings(time, vector(data, "v(clk_in)"), vdd / 2, "rise")
+    if len(edges) < FIRST_READ + len(sequence):
+        raise WaveformError(f"{len(edges)} clock edges for {len(sequence)} reads after {FIRST_READ} idle cycle")
+    edges = edges[FIRST_READ:FIRST_READ + len(sequence)]
+    if edges[-1] + period - SAMPLE_BEFORE_EDGE_NS * 1e-9 > time[-1]:
+        raise WaveformError("the run ends before the last read is sampled")
+    dout = vector(data, "v(dout)")
+    source = vector(data, VSSA)
+
+    # data, and clock to data of the first read
+    wrong = 0
+    for edge, (_, _, expected) in zip(edges, sequence):
+        wrong += int(value_at(time, dout, edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9) > vdd / 2) != expected
+    try:
+        delay = clock_to_data(time, dout, vdd / 2, edges[:1], period)[0]
+    except WaveformError:
+        delay = period
+
+    # slice cells at the end
+    flips = 0
+    for column in range(readorder.COLUMNS):
+        for row in range(readorder.ROWS):
+            node = vector(data, f"v(xtop.xcore.xslice.xcol{column}.xcell{row}.q)")
+            flips += int(node[-1] > vdd / 2) != readorder.stored(row, column, pattern)
+
+    # array source asleep, at the read edge and through the reads
+    awake = (time >= edges[0]) & (time <= edges[-1] + period)
+    return {
+        "read_errors": wrong + flips,
+        "tcq_ns": delay * 1e9,
+        "vssa_sleep_mv": 1e3 * float(source[0]),
+        "vssa_mv": 1e3 * abs(value_at(time, source, edges[0])),
+        "vssa_read_mv": 1e3 * float(source[awake].max()),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = read_wrdata(folder / "wake.dat")
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(vector(data, "v(vdd_slice)").max())
+    for name, value in judge(data, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveformError, KeyError, ValueError) as error:
+        sys.exit(f"wake: {error}")

@@ -9,9 +9,11 @@ mismatch sensitivity of every device that can move a figure is simulated,
 propagated to each figure's sigma, and turned into Cp and Cpk before any
 Monte Carlo run.
 
-This is a first cut in transistors. No block is drawn yet, so every figure
-below comes from the schematic with estimated wire loads, and several rows
-of the specification are not met yet (section 3).
+This is the second cut. The precharge, column mux and sense amplifier of
+one column pair are drawn and signed off alone; every figure of the read
+path still comes from the schematic with estimated wire loads. Read
+energy and leakage miss their limits, and the rows of the error model and
+of the sequencer's flow wait for parts not built yet (section 3).
 
 ## 1. Block diagram
 
@@ -19,13 +21,15 @@ of the specification are not met yet (section 3).
  CLK RST_N REN A[4:0]
         |
   +-----v------+  WL[15:0]   +-----------------------------------------+
-  |    seq     |------------>| 2 x 16 6T cells (columns 14, 15)        |
+  |    seq     |------------>| 2 x 16 6T cells (columns 14, 15) on VSSA|
   | (sg13g2    |  PRE_N      | precharge + equaliser (x2)              |
   |  stdcell)  |------------>| colmux 2:1 --DL/DLB--> sense_amp        |
-  |            |  SEL0_N/    |                        (double tail)    |
-  |            |  SEL1_N     |                          | SO/SOB       |
-  |            |------------>|                        outlatch --> DOUT
-  |            |             +--------------------------^--------------+
+  |            |  SEL0_N/    |    ^ ISO               (double tail)    |
+  |            |  SEL1_N     |    |                     | SO/SOB       |
+  |            |------------>|    +------------------ outlatch --> DOUT
+  |            |  WAKE       | array_sleep: VSSA footer and clamp      |
+  |            |------------>|                          ^              |
+  |            |             +--------------------------|--------------+
   |            |  TSTART   +-------+  RWL  +---------+  | SAE, SAE_N
   |            |---------->| timer |------>| replica |  | (8 amplifiers)
   |            |<----------|       |<------| column  |  |
@@ -34,14 +38,24 @@ of the specification are not met yet (section 3).
 ```
 
 A read starts on the rising clock edge with REN high. The row address is
-decoded ahead of the sequencer's registers, the wordline enable is launched
-through a delay cell, and every wordline and TSTART leave through identical
-NAND2 and INV4 cells. Four of the sixteen replica cells pull the replica
-bitline (RBL) down four times faster than a read cell pulls its bitline. The
-timer's detector fires SAE and SAE_N at all eight amplifiers and raises
-TDONE, which ends the wordline. The double-tail amplifier sets the output
-latch, which drives DOUT until the next read. The low half of the cycle
-precharges the bitlines and RBL.
+predecoded into two one-hot groups ahead of the sequencer's registers, the
+wordline enable is launched through a delay cell, and every wordline and
+TSTART leave through identical NAND3 and NOR2 cells. Four of the sixteen
+replica cells pull the replica bitline (RBL) down four times faster than a
+read cell pulls its bitline. The timer's detector raises TDONE, which ends
+every wordline and TSTART at their NOR2, and SAE rises as TSTART falls, so
+the split is frozen when the wordline falls. The double-tail amplifier
+integrates with the mux still closed, and a replica of its first stage in
+the timer raises ISO, which opens the mux once the amplifier has decided.
+The amplifier sets the output latch, which drives DOUT until the next read.
+The low half of the cycle precharges the bitlines, the data lines and RBL.
+
+Between reads the bank sleeps. The cells and replica cells take their
+sources from VSSA, which a footer ties to VSS while WAKE is high. Asleep,
+VSSA rises on the array's leakage until a diode-connected clamp carries it,
+at 0.26 to 0.30 V. WAKE follows the sequencer's REN latch, so REN must be
+set up at the falling clock edge before a read, and VSSA is back within
+10 mV of VSS before the rising edge.
 
 ## 2. Blocks
 
@@ -51,14 +65,15 @@ table lists the blocks and their ports in order.
 
 | block | ports | contents |
 |---|---|---|
-| bitcell | BL BLB WL VDD VSS | 6T cell: access 0.2/0.13, pull-down 0.3/0.13, pull-up 0.15/0.5 um |
-| replica_cell | RBL RWL VDD VSS | the bitcell's devices with its storage held at 0 |
+| bitcell | BL BLB WL VDD VSS VSUB | 6T cell: access 0.2/0.13, pull-down 0.3/0.13, pull-up 0.15/0.5 um; NMOS bodies on VSUB |
+| replica_cell | RBL RWL VDD VSS VSUB | the bitcell's devices with its storage held at 0 |
 | precharge | BL BLB PRE_N VDD | two PMOS pull-ups and one PMOS equaliser |
-| colmux | BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N DL DLB VDD | PMOS pass gates, 2:1 |
-| sense_amp | DL DLB SAE SAE_N SO SOB VDD VSS | double-tail latch, NMOS input pair 5/0.5 um |
+| colmux | BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N ISO DL DLB VDD | PMOS pass gates, 2:1, and a PMOS isolation pair on ISO |
+| sense_amp | DL DLB SAE SAE_N SO SOB VDD VSS | double-tail latch, NMOS input pair 5/0.5 um, first-stage tail 0.5/0.5 um |
 | outlatch | SO SOB DOUT VDD VSS | NOR set-reset latch behind fixed-state inverters, DOUT driver |
-| timer | TSTART PRE_N RWL RBL SAE SAE_N TDONE VDD VSS | replica wordline driver, RBL precharge, detector, SAE and SAE_N drivers, TDONE |
-| seq | CLK RST_N REN A[4:0] TDONE PRE_N WL[15:0] SEL0_N SEL1_N TSTART VDD VSS | `rtl/seq.sv`, synthesised to 88 sg13g2_stdcell cells |
+| timer | TSTART PRE_N RWL RBL SAE SAE_N ISO TDONE VDD VSS | replica wordline driver, RBL precharge, detector, TDONE, SAE and SAE_N drivers, replica first stage for ISO |
+| array_sleep | VSSA WAKE VSS | footer 20/0.13 um and diode clamp 0.5/0.13 um |
+| seq | CLK RST_N REN A[4:0] TDONE PRE_N WL[15:0] SEL0_N SEL1_N TSTART WAKE VDD VSS | `rtl/seq.sv`, synthesised to sg13g2_stdcell cells with 9 flip-flops |
 
 `top/column.sp` (16 cells on a bitline pair) and `top/replica_column.sp` are
 generated by `top/gen_columns.py`. `top/slice.sp` holds one output bit,
@@ -69,86 +84,98 @@ cparasitic capacitors at 0.2 fF/um, estimated from a floorplan with a 2.4 by
 
 ## 3. Results
 
-Every figure below is from the schematic with estimated wire loads: no
-block is drawn or extracted yet, so no figure is an extracted one, and the
-error model does not exist yet, so none is a model figure. All come from one
-run, named run A here: `signoff run signoff/trasens.toml -j 6` on commit
-432df67, 2026-12-25, 11:18 to 11:42 UTC, with fixed mismatch seeds. Run
-B is `.ci/run` on a clean clone of commit 6331dda with an empty HOME,
-2026-12-25, 12:34 to 13:11 UTC: it ended SIGNOFF OPEN and printed every
-figure of this table as run A did, to the digits shown. Run D is the same
-on commit e8a3a8b, after the amplifier and offset benches came to share one
-load netlist, 13:32 to 14:07 UTC: SIGNOFF OPEN, with the same figures to
-the digits shown. (Run C is a rerun of the first committed cut, named in
-the design failure log.)
+Every figure below is from the schematic with estimated wire loads. The
+drawn cells are judged alone in `signoff/core.toml` (section 6), and no
+figure of the read path is from an extracted layout or from a model. The
+figures come from run E: `make check` in the working tree of the commit
+that added this text, 2026-12-25, 18:32 to 19:11 UTC, with 8 jobs and fixed
+mismatch seeds. Run G is `.ci/run` on a clean clone of that commit with an
+empty HOME (section 3.2).
 
-| row of the specification | limit | figure (run A, schematic) | status |
+### 3.1 Rows of the specification
+
+The table gives each row of the specification and the project's own rows,
+with the worst corner first.
+
+| row | limit | figure (run E, schematic) | status |
 |---|---|---|---|
 | read_typical: bits read wrong, both patterns, tt | 0 | 0 | met |
 | read_every_corner: bits read wrong, both patterns | 0 at every corner | 0 at all five corners | met |
-| clock_to_data: clock to valid data, worst read | 3.5 ns | 2.44 ns at ss_hot (tt 1.53, ss_cold 2.41, sf_hot 2.01, ff_hot 1.18) | met on the schematic; the row asks for the extracted core, which is not drawn yet |
-| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | tt 6.48, ss_cold 4.69, ss_hot 6.67, ff_hot 11.08, sf_hot 7.34 mV | **unmet** at ff_hot (attempt 2 of 3); schematic, the row asks for the extracted amplifier |
-| margin_cpk: sensing-margin Cpk | 1.5 at every corner | 5.99 at sf_hot (tt 7.79, ss_cold 6.73, ss_hot 6.26, ff_hot 8.00) | met |
+| clock_to_data: clock to valid data, worst read | 3.5 ns | 3.26 ns at ss_hot (tt 2.05, ss_cold 3.10, ff_hot 1.65, sf_hot 2.69) | met on the schematic; the row asks for the extracted core in the column, which is not assembled yet |
+| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 6.87 mV at ff_hot (tt 4.69, ss_cold 3.81, ss_hot 4.46, sf_hot 4.58) | met on the schematic; the drawn amplifier alone, extracted, gives RUNG_CORE (`signoff/core.toml`, run G) |
+| margin_cpk: sensing-margin Cpk | 1.5 at every corner | 3.24 at ss_cold (tt 4.71, ss_hot 4.09, ff_hot 6.74, sf_hot 4.61) | met |
 | model_margin: model margin against transistors | 15% | none: the error model is not built | **unmet**, pending |
-| read_energy: energy per 8-bit read, tt | 2.5 pJ | 4.25 pJ (sequencer 0.95, timer 0.51, eight slices 2.79; loads on VDD_LOAD 2.47 pJ, outside the sum) | **unmet** (attempt 1 of 3) |
-| leakage: one column with periphery, ff_hot | 40 nA | 166 nA | **unmet** (attempt 1 of 3) |
-| sequencer_bench: failures against the reference model | 0 | 0 | met |
-| sequencer_reset: unknown outputs after reset | 0 | 0 | met |
+| read_energy: energy per 8-bit read, tt | 2.5 pJ | 4.32 pJ (sequencer 0.76, timer 0.67, eight slices 2.88) | **unmet** (attempt 2 of 3) |
+| leakage: one column with periphery, ff_hot, asleep | 40 nA | 109 nA, VSSA at 262 mV | **unmet** (attempt 2 of 3) |
+| sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | met |
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | none: the OpenROAD flow is not built | **unmet**, pending |
-| offset_sees_stage2 (the project's own row): second stage's share of the propagated offset sigma | at least 0.1 mV at every corner | tt 5.46, ss_cold 3.07, ss_hot 5.92, ff_hot 10.27, sf_hot 6.51 mV (sens bench of runs A and B; the row was added after run A, and run B judged it) | met |
-| stretch: offset sigma | 5 mV | 11.08 mV at ff_hot | missed (gates nothing) |
-| stretch: sensing-margin Cpk at the worst corner | 2.0 | 5.99 at sf_hot | met on the schematic |
+| wordline_sae_skew (project): wordline below 10% against SAE at VDD/2 | 100 ps at every corner | 64 ps at ss_cold, wordline first (tt 40, ss_hot 62, ff_hot 24, sf_hot 38) | met |
+| offset_sees_stage2 (project): second stage's share of the propagated offset | 0.1 mV at every corner | 1.69 mV at ss_cold (tt 3.37, ss_hot 3.31, ff_hot 8.03, sf_hot 3.63) | met |
+| retention_flips (project): cells that flip asleep, both patterns | 0 at every corner | 0, with VSSA at 243 to 298 mV | met |
+| wake_read_errors, wake_tcq, wake_vssa (project): three reads right after sleep | 0, 3.5 ns, 10 mV | 0; 3.29 ns at ss_hot; 0.04 mV at ff_hot | met |
+| stretch: offset sigma | 5 mV | 6.87 mV at ff_hot | missed (gates nothing) |
+| stretch: sensing-margin Cpk at the worst corner | 2.0 | 3.24 at ss_cold | met |
 
-The column bench of run A also shows, at every corner, no unselected
-wordline or replica wordline above 0.17% of VDD (tt 0.14%) and no cell
-flipped over the run (`cell_flips = 0`).
+The column bench also prints the droop of the selected pair's high bitline
+after SAE (262 mV at ss_hot to 393 mV at ff_hot) and the time from SAE_N
+back at 90% of VDD to the next rising edge (1.68 ns at ss_hot, 2.77 ns at
+tt). The energy bench gives 131 fC (0.157 pJ) for one wake-up. The first
+read after sleep lifts VSSA by 6 to 13 mV while the wordline is high.
+
+### 3.2 Run times
+
+The table gives the run times of run E and of run G.
 
 | run time | figure |
 |---|---|
-| spec check of run A, 6 jobs | 1419 s |
-| longest bench of run A | sens at tt, 617 s (column at one corner and pattern: 389 to 443 s) |
-| spec check of run B, 8 jobs | 2184 s |
-| longest bench of run B | sens at ss_cold, 1104 s (sens 1032 to 1104 s a corner; column 746 to 843 s a corner and pattern) |
-| CI wall time, run B (`.ci/run`, clean clone, empty HOME) | 2189 s |
-| spec check of run D, 8 jobs | 2066 s |
-| longest bench of run D | sens at ss_cold, 997 s (sens 930 to 997 s a corner) |
-| CI wall time, run D (`.ci/run`, clean clone, empty HOME) | 2071 s |
+| spec check of the read path, run E, 8 jobs | 2038 s |
+| longest benches of run E | sens at one corner 857 to 1045 s in trial runs; column 10 to 11 min a corner and pattern |
+| drawn cells, run E (DRC, LVS, extraction, four rows) | under 1 min |
+| CI wall time, run G (`.ci/run`, clean clone, empty HOME) | RUNG_TIME |
 
 ## 4. Yield by sensitivities
 
 `python3 -m trasens.sens` (the sens bench, `make sens CORNER=...`) moves
 delvto, factuo, w and l of each device that can move a figure, one device and
 parameter at a time on the kit's PSP instance, in one ngspice session a
-block: the read cell, the timer and the active replica cells, the sense
-amplifier and the output latch. Each sigma is read from the kit's mismatch
-library. `trasens/estimator.py` propagates the variances over these
-sensitivities and gives Cp and Cpk for each figure, the global Cpk as their
-minimum, and a failure rate from it.
+block: the read cell, the timer with the active replica cells and every
+kit cell on the TDONE and TSTART paths to the wordline, the sense amplifier
+and the output latch. The kit cells are found by tracing back from WL and
+TSTART in the bench's netlist. Each sigma is read from the kit's mismatch
+library, and each move is read back from the device before it counts.
+`trasens/estimator.py` propagates the variances over these sensitivities
+and gives Cp and Cpk for each figure, the global Cpk as their minimum, and
+a failure rate from it.
 
 The amplifier's sensitivities are read from SO minus SOB at a fixed time
 early in regeneration, divided by the gain of that quantity from the input,
 so that a shift in the second stage counts as much as it moves the decision
-(`sigma_os_stage2_mv`). The sensing margin is the mean bitline split at
-sense enable over three times the root-sum-square of offset sigma, timer
-spread times bitline slope, and the read cell's own spread.
+(`sigma_os_stage2_mv`). The wordline ends the bitline split, so the sensing
+margin is taken on the wordline's window: the mean split when the selected
+wordline falls through 10% of VDD, over three times the root-sum-square of
+offset sigma, the window's spread times the bitline slope just before the
+fall, and the read cell's own spread. The bench also prints `stage1_gain`,
+the first stage's gain (DIB minus DI over DL minus DLB) when SO or SOB
+leaves its reset.
 
-The table compares, at each corner of run A, the propagated offset sigma
+The table compares, at each corner of run E, the propagated offset sigma
 with the Monte Carlo sigma of the offset row (30 fixed-seed samples), both
-from the schematic.
+from the schematic, and gives the terms of the sensing margin.
 
-| corner | propagated sigma_os | of which first stage | second stage | latch | offset row, 30 samples | split at SAE | slope | timer sigma | margin Cpk |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.49 mV | 3.50 | 5.46 | 0.27 | 6.48 mV | 416 mV | 1494 mV/ns | 3.49 ps | 7.79 |
-| ss_cold | 4.30 mV | 3.02 | 3.07 | 0.09 | 4.69 mV | 344 mV | 640 mV/ns | 8.41 ps | 6.73 |
-| ss_hot | 6.83 mV | 3.41 | 5.92 | 0.25 | 6.67 mV | 349 mV | 721 mV/ns | 6.93 ps | 6.26 |
-| ff_hot | 11.20 mV | 4.45 | 10.27 | 0.47 | 11.08 mV | 461 mV | 2333 mV/ns | 2.29 ps | 8.00 |
-| sf_hot | 7.44 mV | 3.58 | 6.51 | 0.27 | 7.34 mV | 350 mV | 950 mV/ns | 5.46 ps | 5.99 |
+| corner | propagated sigma_os | first stage | second stage | offset row, 30 samples | difference | stage1_gain | split at WL fall | slope | window | window sigma | margin Cpk |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.76 mV | 3.36 | 3.37 | 4.69 mV | +1.5% | 4.35 | 647 mV | 2024 mV/ns | 0.44 ns | 7.1 ps | 4.71 |
+| ss_cold | 3.60 mV | 3.18 | 1.69 | 3.81 mV | -5.7% | 5.36 | 572 mV | 1157 mV/ns | 0.73 ns | 14.7 ps | 3.24 |
+| ss_hot | 4.71 mV | 3.34 | 3.31 | 4.46 mV | +5.4% | 3.13 | 521 mV | 932 mV/ns | 0.73 ns | 12.4 ps | 4.09 |
+| ff_hot | 8.80 mV | 3.60 | 8.03 | 6.87 mV | **+28%** | 2.51 | 658 mV | 2534 mV/ns | 0.32 ns | 4.8 ps | 6.74 |
+| sf_hot | 4.98 mV | 3.41 | 3.63 | 4.58 mV | +8.6% | 2.72 | 483 mV | 1091 mV/ns | 0.58 ns | 10.2 ps | 4.61 |
 
-By parameter at tt the propagated offset splits into 5.43 mV from threshold
-(delvto), 1.38 mV from mobility (factuo), 3.19 mV from length and 0.71 mV
-from width. The propagated and sampled sigmas agree within 9% at every
-corner (worst ss_cold, 4.30 against 4.69 mV); 30 samples give a sigma to
-about 13% at one standard error, so the difference is within sampling.
+The propagated and sampled sigmas agree within 9% at four corners, inside
+the 13% that 30 samples give at one standard error. At ff_hot the
+propagated sigma reads 28% high, which is a design failure that stands
+open (design failure log, section 3.6, and the pending list). The read
+cell's own spread (29 to 56 mV) dominates the margin, because the split at
+the wordline's fall is 0.5 to 0.65 V.
 
 ## 5. Running
 
@@ -160,8 +187,13 @@ The Makefile runs the project from a clone.
 | `make seq_bench` | the sequencer's self-checking Icarus bench on the RTL and the netlist |
 | `make column` | the whole read path reading the checkerboard and its inverse at tt |
 | `make sens CORNER=ss_hot` | one corner's sensitivities, sigmas and Cpk |
+| `make cell CORNER=ff_hot` | the bitcell's read current, read bump and idle leakage at one corner |
+| `make layout` | KLayout draws the precharge, column mux and sense amplifier from the kit's PCells into `build/layout/` |
+| `make layout_rules` | the project's own measure of LU.b, M1.e and M2.e on the drawn cells |
+| `make layout_picture` | writes `doc/core_layout.png`, a generated picture of the drawn cells, committed with its generator `layout/picture.py` |
+| `make crossings` | each block's shortest bench and the column at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make test` | the pytest tests of the estimator and the measurements |
-| `make check` | installs the Python requirements on first use, then pytest, `signoff run -j JOBS` (default: every core) on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | installs the Python requirements on first use, draws the layout, then pytest, `signoff run -j JOBS` (default: every core) on each configuration in `signoff/`, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the project uses and calls
 `make check`.
@@ -171,11 +203,18 @@ CI runs `.ci/run`, which installs what the project uses and calls
 The project needs the `signoff` command, which is installed on the design
 machines and in CI and is not part of this repository. It judges every row of
 the specification in `signoff/trasens.limits.toml`, which is a locked,
-unchanged copy included by `signoff/trasens.toml`. Only a run whose last line
-is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
+unchanged copy included by `signoff/trasens.toml`, together with the
+project's own rows (wordline against SAE, retention and wake-up, and the
+second stage's share of the offset). The drawn cells are judged in
+`signoff/core.toml`, of kind analog: DRC, LVS and a row on each extracted
+block alone, with two planted faults (a precharge width copied from the
+bitcell, caught by the precharge row, and a missing via at the tap rails,
+caught by LVS). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
 item listed in `signoff/pending`, with its measured figure and reason.
 
 ## 7. Tools
 
 ngspice 45 with the kit's PSP models, Yosys with read_slang, Icarus Verilog,
-Python 3.11 with numpy and pytest, and the IHP SG13G2 kit under `PDK_ROOT`.
+KLayout with the kit's PCells, Magic and Netgen (through `signoff`'s DRC and
+LVS), Python 3.11 with numpy and pytest, and the IHP SG13G2 kit under
+`PDK_ROOT`.
