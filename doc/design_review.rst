@@ -234,7 +234,7 @@ schematic.
      - medium
      - Old block benches merged or removed, wall time printed by
        ``.ci/run``.
-     - README, run times of run E.
+     - README, run times of runs E and G; still over the aim (pending).
    * - T8
      - Data lines left floating at SAE starve the first stage.
      - high

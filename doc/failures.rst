@@ -7,7 +7,8 @@ Attempts at a limit of the specification are numbered, so that a limit
 missed three times is visible as such.
 
 Every figure here is from the schematic with estimated wire loads. The
-runs named are those of the README's results (runs A, B, D and E) and run C:
+runs named are those of the README's results (runs A, B, D, E and G), run F
+of the crossing runs, and run C:
 ``signoff sim`` of the offset bench at tt and ff_hot, the leakage bench at
 ff_hot and the energy bench at tt on commit 9f4852b, the first committed
 cut, on 2026-12-25. Figures marked as from a trial run come from runs on
@@ -152,11 +153,10 @@ difference of 28% where the plan allows 15%. At the other four corners the
 two agree within 9%. The excess is in the second stage's share (8.03 of
 8.80 mV), and ff_hot is the corner with the least first-stage gain at the
 trip (``stage1_gain`` 2.51). The sensitivities are read from SO minus SOB
-at a fixed time early in regeneration, with the mux closed; the offset
-search finds the input at which the decision turns, and near that input
-the latch resolves late, after ISO has opened the mux. Not yet mended:
-the next step is to read the sensitivities at the moment the latch
-decides, and to compare the two at ff_hot with the mux held closed in both.
+at a fixed time early in regeneration, while the offset search finds the
+input at which the decision turns, where the latch resolves slowly and
+the first stage's gain has collapsed further. Not yet mended: the next
+step is to read the sensitivities at the moment the latch decides.
 
 4. Whole read path
 ==================

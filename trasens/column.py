@@ -47,20 +47,30 @@ def window(time, data, vdd, edge, period, row, column):
     return off - fire, droop, edge + period - reset
 
 
-def judge(data, vdd):
-    """Figures of one column run, from its waveforms."""
+def read_edges(data, vdd, reads, skip=0):
+    """(time, period, pattern, reads, rising clock edges) of a run, its reads taken from its pattern.
+
+    The first skip edges start no read. The run must reach the sampling
+    point of its last read.
+    """
     time = vector(data, "time")
     period = readorder.PERIOD_NS * 1e-9
     pattern = int(round(float(vector(data, "v(pat)")[0])))
     if pattern not in (0, 1):
         raise WaveformError(f"pattern {pattern} is neither 0 nor 1")
-    sequence = readorder.reads(pattern)
+    sequence = reads(pattern)
     edges = crossings(time, vector(data, "v(clk_in)"), vdd / 2, "rise")
-    if len(edges) < len(sequence):
-        raise WaveformError(f"{len(edges)} clock edges for {len(sequence)} reads")
-    edges = edges[:len(sequence)]
+    if len(edges) < skip + len(sequence):
+        raise WaveformError(f"{len(edges)} clock edges for {len(sequence)} reads after {skip} idle cycles")
+    edges = edges[skip:skip + len(sequence)]
     if edges[-1] + period - SAMPLE_BEFORE_EDGE_NS * 1e-9 > time[-1]:
         raise WaveformError("the run ends before the last read is sampled")
+    return time, period, pattern, sequence, edges
+
+
+def judge(data, vdd):
+    """Figures of one column run, from its waveforms."""
+    time, period, pattern, sequence, edges = read_edges(data, vdd, readorder.reads)
     dout = vector(data, "v(dout)")
 
     # data and clock to data

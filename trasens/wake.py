@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy
 
 from trasens import readorder
-from trasens.waveform import WaveformError, clock_to_data, crossings, read_wrdata, value_at, vector
+from trasens.column import SAMPLE_BEFORE_EDGE_NS, read_edges
+from trasens.waveform import WaveformError, clock_to_data, read_wrdata, value_at, vector
 
 FIRST_READ = 1
-SAMPLE_BEFORE_EDGE_NS = 0.5
 VSSA = "v(xtop.xcore.vssa)"
 
 
@@ -23,18 +23,7 @@ def reads(pattern):
 
 def judge(data, vdd):
     """Figures of one wake-up run, from its waveforms."""
-    time = vector(data, "time")
-    period = readorder.PERIOD_NS * 1e-9
-    pattern = int(round(float(vector(data, "v(pat)")[0])))
-    if pattern not in (0, 1):
-        raise WaveformError(f"pattern {pattern} is neither 0 nor 1")
-    sequence = reads(pattern)
-    edges = crossings(time, vector(data, "v(clk_in)"), vdd / 2, "rise")
-    if len(edges) < FIRST_READ + len(sequence):
-        raise WaveformError(f"{len(edges)} clock edges for {len(sequence)} reads after {FIRST_READ} idle cycle")
-    edges = edges[FIRST_READ:FIRST_READ + len(sequence)]
-    if edges[-1] + period - SAMPLE_BEFORE_EDGE_NS * 1e-9 > time[-1]:
-        raise WaveformError("the run ends before the last read is sampled")
+    time, period, pattern, sequence, edges = read_edges(data, vdd, reads, FIRST_READ)
     dout = vector(data, "v(dout)")
     source = vector(data, VSSA)
 

@@ -45,9 +45,10 @@ replica cells pull the replica bitline (RBL) down four times faster than a
 read cell pulls its bitline. The timer's detector raises TDONE, which ends
 every wordline and TSTART at their NOR2, and SAE rises as TSTART falls, so
 the split is frozen when the wordline falls. The double-tail amplifier
-integrates with the mux still closed, and a replica of its first stage in
-the timer raises ISO, which opens the mux once the amplifier has decided.
-The amplifier sets the output latch, which drives DOUT until the next read.
+integrates with the mux still closed and sets the output latch, which
+drives DOUT until the next read. The latch raises ISO (SO or SOB) as soon
+as the amplifier has decided, which opens the mux, so the input pair stops
+pulling the bitlines down.
 The low half of the cycle precharges the bitlines, the data lines and RBL.
 
 Between reads the bank sleeps. The cells and replica cells take their
@@ -70,8 +71,8 @@ table lists the blocks and their ports in order.
 | precharge | BL BLB PRE_N VDD | two PMOS pull-ups and one PMOS equaliser |
 | colmux | BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N ISO DL DLB VDD | PMOS pass gates, 2:1, and a PMOS isolation pair on ISO |
 | sense_amp | DL DLB SAE SAE_N SO SOB VDD VSS | double-tail latch, NMOS input pair 5/0.5 um, first-stage tail 0.5/0.5 um |
-| outlatch | SO SOB DOUT VDD VSS | NOR set-reset latch behind fixed-state inverters, DOUT driver |
-| timer | TSTART PRE_N RWL RBL SAE SAE_N ISO TDONE VDD VSS | replica wordline driver, RBL precharge, detector, TDONE, SAE and SAE_N drivers, replica first stage for ISO |
+| outlatch | SO SOB DOUT ISO VDD VSS | NOR set-reset latch behind fixed-state inverters, DOUT driver, ISO = SO or SOB |
+| timer | TSTART PRE_N RWL RBL SAE SAE_N TDONE VDD VSS | replica wordline driver, RBL precharge, detector, TDONE, SAE and SAE_N drivers |
 | array_sleep | VSSA WAKE VSS | footer 20/0.13 um and diode clamp 0.5/0.13 um |
 | seq | CLK RST_N REN A[4:0] TDONE PRE_N WL[15:0] SEL0_N SEL1_N TSTART WAKE VDD VSS | `rtl/seq.sv`, synthesised to sg13g2_stdcell cells with 9 flip-flops |
 
@@ -87,10 +88,12 @@ cparasitic capacitors at 0.2 fF/um, estimated from a floorplan with a 2.4 by
 Every figure below is from the schematic with estimated wire loads. The
 drawn cells are judged alone in `signoff/core.toml` (section 6), and no
 figure of the read path is from an extracted layout or from a model. The
-figures come from run E: `make check` in the working tree of the commit
-that added this text, 2026-12-25, 18:32 to 19:11 UTC, with 8 jobs and fixed
-mismatch seeds. Run G is `.ci/run` on a clean clone of that commit with an
-empty HOME (section 3.2).
+figures come from run E: `make check` in the working tree that became
+commit a18c25e, 2026-12-25, 18:32 to 19:11 UTC, with 8 jobs and fixed
+mismatch seeds. Run G is `.ci/run` on a clean clone of commit a18c25e with
+an empty HOME, 19:17 to 19:52 UTC: it ended SIGNOFF PASS for the drawn
+cells and SIGNOFF OPEN for the read path, with every figure of run E
+unchanged (section 3.3).
 
 ### 3.1 Rows of the specification
 
@@ -102,7 +105,7 @@ with the worst corner first.
 | read_typical: bits read wrong, both patterns, tt | 0 | 0 | met |
 | read_every_corner: bits read wrong, both patterns | 0 at every corner | 0 at all five corners | met |
 | clock_to_data: clock to valid data, worst read | 3.5 ns | 3.26 ns at ss_hot (tt 2.05, ss_cold 3.10, ff_hot 1.65, sf_hot 2.69) | met on the schematic; the row asks for the extracted core in the column, which is not assembled yet |
-| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 6.87 mV at ff_hot (tt 4.69, ss_cold 3.81, ss_hot 4.46, sf_hot 4.58) | met on the schematic; the drawn amplifier alone, extracted, gives RUNG_CORE (`signoff/core.toml`, run G) |
+| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 6.87 mV at ff_hot (tt 4.69, ss_cold 3.81, ss_hot 4.46, sf_hot 4.58) | met on the schematic; the drawn amplifier alone, extracted, gives 7.42 mV at ff_hot (`signoff/core.toml`, run G) |
 | margin_cpk: sensing-margin Cpk | 1.5 at every corner | 3.24 at ss_cold (tt 4.71, ss_hot 4.09, ff_hot 6.74, sf_hot 4.61) | met |
 | model_margin: model margin against transistors | 15% | none: the error model is not built | **unmet**, pending |
 | read_energy: energy per 8-bit read, tt | 2.5 pJ | 4.32 pJ (sequencer 0.76, timer 0.67, eight slices 2.88) | **unmet** (attempt 2 of 3) |
@@ -122,7 +125,31 @@ back at 90% of VDD to the next rising edge (1.68 ns at ss_hot, 2.77 ns at
 tt). The energy bench gives 131 fC (0.157 pJ) for one wake-up. The first
 read after sleep lifts VSSA by 6 to 13 mV while the wordline is high.
 
-### 3.2 Run times
+### 3.2 Drawn cells
+
+The precharge, column mux and sense amplifier of one column pair are drawn
+by `make layout` and judged alone in `signoff/core.toml`, from their
+extracted netlists (Magic, capacitance only). In run G they pass DRC and
+LVS, both planted faults are caught, and the run ends SIGNOFF PASS. The
+table gives the rows on each extracted block.
+
+| row (project, `signoff/core.toml`) | limit | tt | ss_cold | ss_hot | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| core_offset_sigma: amplifier alone, 30 fixed-seed samples | 8 mV | 4.26 | 3.51 | 4.40 | 7.42 | 4.62 |
+| core_mux_pass: share of the split on DL and DLB after 1 ns | 95% | 99.2 | 96.6 | 95.6 | 99.9 | 98.8 |
+| core_mux_off: drop of DL with the unselected column at ground | 10 mV | 0.22 | 0.65 | 0.96 | 0.07 | 0.30 |
+| core_precharge_restore: bitline back within 10 mV of VDD | 1 ns | 0.28 | 0.40 | 0.45 | 0.20 | 0.31 |
+
+![drawn precharge, column mux and sense amplifier](doc/core_layout.png)
+
+The input pair is a two-dimensional common centroid with a dummy at each
+end, the latch and reset pairs are mirrored, and DL and DLB run side by
+side between the same neighbours. The cells are 2.4 by 7.1 um
+(precharge), 4.8 by 9.6 um (mux) and 4.8 by 34.6 um (amplifier). They are
+not yet placed under the array, so the read path's benches still simulate
+their schematics.
+
+### 3.3 Run times
 
 The table gives the run times of run E and of run G.
 
@@ -131,7 +158,8 @@ The table gives the run times of run E and of run G.
 | spec check of the read path, run E, 8 jobs | 2038 s |
 | longest benches of run E | sens at one corner 857 to 1045 s in trial runs; column 10 to 11 min a corner and pattern |
 | drawn cells, run E (DRC, LVS, extraction, four rows) | under 1 min |
-| CI wall time, run G (`.ci/run`, clean clone, empty HOME) | RUNG_TIME |
+| spec check of the read path, run G, 8 jobs | 2026 s |
+| CI wall time, run G (`.ci/run`, clean clone, empty HOME) | 2085 s, over the 30-minute aim (pending) |
 
 ## 4. Yield by sensitivities
 
