@@ -50,7 +50,7 @@ XMTP TDONE DET_N VDD VDD sg13_lv_pmos w=8u    l=0.13u ng=4
 * sense enable
 * --------------------------------------------------------------------------
 * SAE = nor(TSTART, DET_N). TSTART falls with the wordline, through the
-* same gate and an equal load, so SAE rises as the window closes. A read
+* same kind of gate and a similar load, so SAE rises as the window closes. A read
 * whose detector never trips leaves SAE low.
 
 XMSN1 SAE   TSTART VSS  VSS sg13_lv_nmos w=1u  l=0.13u
