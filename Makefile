@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 JOBS    ?= $(shell nproc)
 
-.PHONY: all column cell sens crossings synth stimulus requirements test check
+.PHONY: all column cell sens crossings synth stimulus requirements test check datasheet
 
 all: synth stimulus
 
@@ -57,6 +57,21 @@ crossings: synth stimulus
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done | \
 	xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
 	  > build/crossings/$$0_$$1.log 2>&1; grep "^$$0 $$1" build/crossings/$$0_$$1.log || { echo "$$0 $$1: no figures"; exit 1; }'
+
+# --------------------------------------------------------------------------
+# Datasheet
+# --------------------------------------------------------------------------
+# Reads a finished sign-off run and signoff/pending, and writes the tables
+# that doc/datasheet.rst includes (doc/datasheet_*.rst) and its two plots.
+# RUN names the run, once for every configuration or as CONFIG=NAME pairs.
+
+RUN     ?=
+SIGNOFF ?= build/signoff
+
+datasheet: $(STAMP)
+	@test -n "$(RUN)" || { echo "datasheet: name the sign-off run, RUN=NAME or RUN='trasens=NAME core=NAME'"; exit 1; }
+	$(PYTHON) -m trasens.datasheet --run "$(RUN)" --signoff $(SIGNOFF) \
+	  $(patsubst %,--config %,$(CONFIG) $(filter-out $(CONFIG),$(CONFIGS)))
 
 # --------------------------------------------------------------------------
 # Checks
