@@ -12,9 +12,9 @@ with a 2:1 column mux, and every read gives one 8-bit word, chosen by a
 SG13G2 with sg13_lv devices only, and works from 1.08 to 1.32 V and from
 -40 to 125 C.
 
-Each of the eight output bits has a bitline precharge and equaliser, a
-PMOS column mux, a double-tail latch sense amplifier and a set-reset
-output latch. A replica-bitline timer fires the sense amplifiers and ends
+Each of the eight output bits has two bitline pairs with their precharge
+and equaliser, a PMOS column mux, a double-tail latch sense amplifier and
+a set-reset output latch. A replica-bitline timer fires the sense amplifiers and ends
 the wordline, and a read sequencer in sg13g2_stdcell cells turns the clock
 into precharge, wordline and timer start. The sense amplifier is sized for
 yield from the start, from the mismatch sensitivity of every device that
@@ -82,8 +82,9 @@ latches. The table lists them.
 The simulated netlist (``top/trasens.sp``) holds one output bit, the
 critical column pair at the far end of the wordlines, with the rest of the
 bank as loads. It splits VDD into VDD_SEQ, VDD_TIMER and VDD_SLICE so that
-the energy bench can read each supply, and VDD_LOAD feeds the loads that
-stand for the other seven bits, outside the energy sum.
+the energy bench can read each supply. VDD_LOAD feeds the leaf cells that
+stand for the rest of the bank as loads, and is kept out of the energy
+sum.
 
 The sequencer drives the core through the internal signals in the next
 table.
