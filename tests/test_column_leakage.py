@@ -16,18 +16,21 @@ PERIOD = readorder.PERIOD_NS * 1e-9
 # Column run
 # --------------------------------------------------------------------------
 
-def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews=None, droops=None, resets=None):
+def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews=None, droops=None, resets=None,
+               releases=None):
     """Waveforms of an ideal run: DOUT follows each read after its delay."""
     sequence = readorder.reads(pattern)
     time = numpy.arange(0, readorder.edge_ns(len(sequence)) * 1e-9 + 1e-12, 5e-12)
     edges = [readorder.edge_ns(index) * 1e-9 for index in range(len(sequence))]
     clock = numpy.zeros_like(time)
+    precharge_off = numpy.zeros_like(time)
     dout = numpy.zeros_like(time)
     wordlines = {row: numpy.zeros_like(time) for row in range(readorder.ROWS)}
     sae, sae_n = numpy.zeros_like(time), numpy.full_like(time, VDD)
     bitlines = {name: numpy.full_like(time, VDD) for name in ("bl0", "blb0", "bl1", "blb1")}
     for index, (edge, (row, col, value, _)) in enumerate(zip(edges, sequence)):
         clock[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
+        precharge_off[(time >= edge + (releases or {}).get(index, 0.1e-9)) & (time < edge + PERIOD / 2)] = VDD
         delay = (delays or {}).get(index, 2.0e-9)
         shown = value ^ (index == wrong)
         dout[time >= edge + delay] = VDD * shown
@@ -49,6 +52,7 @@ def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews
         index, row, height = glitch
         wordlines[row][(time >= edges[index] + 3e-9) & (time < edges[index] + 3.2e-9)] = height
     data = {"time": time, "v(clk_in)": clock, "v(dout)": dout, "v(pat)": numpy.full_like(time, pattern),
+            "v(xtop.pre_n)": precharge_off,
             "v(xtop.xcore.rwl)": numpy.zeros_like(time), "v(xtop.xcore.sae)": sae, "v(xtop.xcore.sae_n)": sae_n}
     data |= {f"v(xtop.xcore.xslice.{name})": line for name, line in bitlines.items()}
     data |= {f"v(xtop.wl{row})": line for row, line in wordlines.items()}
@@ -112,6 +116,33 @@ def test_worst_droop_and_reset_margin(deep, shallow):
     figures = column.judge(column_run(droops={deep: 0.3, shallow: 0.1}, resets={deep: 8e-9, shallow: 5e-9}), VDD)
     assert figures["bl_droop_mv"] == pytest.approx(300.0, abs=0.5)
     assert figures["sae_n_margin_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_precharge_lead_of_a_clean_run():
+    assert column.judge(column_run(), VDD)["pre_n_lead_ps"] == pytest.approx(900.0, abs=10.0)
+
+
+@pytest.mark.parametrize("late, early", [(3, 8), (8, 3)])
+def test_worst_precharge_lead_in_both_orders(late, early):
+    figures = column.judge(column_run(releases={late: 1.3e-9, early: 0.4e-9}), VDD)
+    assert figures["pre_n_lead_ps"] == pytest.approx(-300.0, abs=10.0)
+
+
+def test_unselected_wordline_before_precharge_release_counts():
+    sequence = readorder.reads(0)
+    data = column_run(releases={6: 0.6e-9})
+    row = (sequence[6][0] + 5) % readorder.ROWS
+    edge = readorder.edge_ns(6) * 1e-9
+    time = data["time"]
+    data[f"v(xtop.wl{row})"][(time >= edge + 0.2e-9) & (time < edge + 0.3e-9)] = VDD
+    assert column.judge(data, VDD)["pre_n_lead_ps"] == pytest.approx(-400.0, abs=10.0)
+
+
+def test_run_without_precharge_fails():
+    data = column_run()
+    del data["v(xtop.pre_n)"]
+    with pytest.raises(WaveformError):
+        column.judge(data, VDD)
 
 
 def test_sae_that_never_fires_fails():

@@ -15,6 +15,8 @@ SAMPLE_BEFORE_EDGE_NS = 0.5
 RWL_WATCH_NS = 4.0
 GLITCH_LIMIT = 0.1
 WORDLINE_OFF = 0.1
+WORDLINE_ON = 0.1
+PRECHARGE_OFF = 0.9
 SAE_N_READY = 0.9
 SLICE = "v(xtop.xcore.xslice"
 
@@ -47,6 +49,26 @@ def window(time, data, vdd, edge, period, row, column):
     return off - fire, droop, edge + period - reset
 
 
+def precharge_lead(time, data, vdd, edge, period):
+    """Time from PRE_N reaching 90% of VDD to the first wordline passing 10% of VDD in one read.
+
+    Every wordline counts, selected or not, so a glitch on an unselected row
+    that comes before the precharge is off reads as a negative lead.
+    """
+    released = first_crossing(time, vector(data, "v(xtop.pre_n)"), PRECHARGE_OFF * vdd, "rise",
+                              edge - period / 2, edge + period / 2)
+    rises = []
+    for row in range(readorder.ROWS):
+        try:
+            rises.append(first_crossing(time, vector(data, f"v(xtop.wl{row})"), WORDLINE_ON * vdd, "rise",
+                                        edge - period / 2, edge + period / 2))
+        except WaveformError:
+            continue
+    if not rises:
+        raise WaveformError(f"no wordline rises in the read at {edge * 1e9:.2f} ns")
+    return min(rises) - released
+
+
 def read_edges(data, vdd, reads, skip=0):
     """(time, period, pattern, reads, rising clock edges) of a run, its reads taken from its pattern.
 
@@ -74,7 +96,7 @@ def judge(data, vdd):
     dout = vector(data, "v(dout)")
 
     # data and clock to data
-    wrong, delays, skews, droops, margins = 0, [], [], [], []
+    wrong, delays, skews, droops, margins, leads = 0, [], [], [], [], []
     for edge, (row, column, expected, measured) in zip(edges, sequence):
         read = int(numpy.interp(edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9, time, dout) > vdd / 2)
         if not measured:
@@ -83,6 +105,7 @@ def judge(data, vdd):
         skews.append(skew)
         droops.append(droop)
         margins.append(margin)
+        leads.append(precharge_lead(time, data, vdd, edge, period))
         wrong += read != expected
         try:
             delays.append(clock_to_data(time, dout, vdd / 2, [edge], period)[0])
@@ -113,6 +136,7 @@ def judge(data, vdd):
         "wl_sae_skew_ps": max(abs(skew) for skew in skews) * 1e12,
         "bl_droop_mv": max(droops) * 1e3,
         "sae_n_margin_ns": min(margins) * 1e9,
+        "pre_n_lead_ps": min(leads) * 1e12,
     }
 
 

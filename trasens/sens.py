@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from trasens import estimator, netlist
@@ -489,10 +490,16 @@ def main():
         circuits |= netlist.read(ROOT / "top" / level)
     constants = netlist.mismatch_constants(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"))
 
-    read = read_path(folder, vdd)
-    cell_terms, cell_split = cell_block(folder, circuits, constants, vdd)
-    timer_terms, window, timer_delay = timer_block(folder, circuits, constants, vdd)
-    amp_terms, amp_nominal = amp_block(folder, circuits, constants, vdd, read["split_v"])
+    # The cell and timer sessions run beside the read and amplifier sessions,
+    # each ngspice on one thread, so a corner takes about as long as its
+    # longest chain (read, then amplifier) instead of the sum of all four.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        cell = pool.submit(cell_block, folder, circuits, constants, vdd)
+        timer = pool.submit(timer_block, folder, circuits, constants, vdd)
+        read = read_path(folder, vdd)
+        amp_terms, amp_nominal = amp_block(folder, circuits, constants, vdd, read["split_v"])
+        cell_terms, cell_split = cell.result()
+        timer_terms, window, timer_delay = timer.result()
 
     terms = cell_terms + timer_terms + amp_terms
     estimator.write_sensitivities(folder / "sensitivities.csv", terms)
