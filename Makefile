@@ -14,6 +14,7 @@ JOBS    ?= $(shell nproc)
 all: synth stimulus
 
 include mk/seq.mk
+include mk/flow.mk
 include mk/layout.mk
 
 # --------------------------------------------------------------------------
