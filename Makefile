@@ -15,6 +15,7 @@ all: synth stimulus
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/failrate.mk
 
 # --------------------------------------------------------------------------
 # Generated netlists and stimulus

@@ -157,11 +157,16 @@ def driver_cone(instances, circuits, ends, stops):
     return sorted(set(chosen))
 
 
-def perturbations(devices, constants, step):
-    """(label, device path, parameter, sigma, fraction of sigma moved) for every device and parameter."""
+def perturbations(devices, constants, step, parameters=None):
+    """(label, device path, parameter, sigma, fraction of sigma moved) for every device and parameter.
+
+    parameters, when given, keeps only those mismatch parameters.
+    """
     table = []
     for path, device in devices:
         for parameter, sigma in netlist.sigmas(device, constants).items():
+            if parameters is not None and parameter not in parameters:
+                continue
             label = f"{path}.{device.name}.{parameter}".lower()
             table.append((label, netlist.instance_path(path, device), parameter, sigma, step))
     return table
@@ -251,7 +256,7 @@ def stop_after(run, moments, margin):
     run.add(f"let tend = {latest} + {margin:.3e}", 'set tstop = "$&tend"')
 
 
-def cell_block(folder, circuits, constants, vdd):
+def cell_block(folder, circuits, constants, vdd, parameters=None, keep=None):
     """Split at the wordline's fall against the read cell's six devices.
 
     The read starts from bitlines that the precharge has fully restored, so
@@ -260,8 +265,8 @@ def cell_block(folder, circuits, constants, vdd):
     """
     column = netlist.subcircuit(circuits, "column")
     read_cell = next(name for name, nodes, model in column.instances if model.lower() == "bitcell" and "WL0" in nodes)
-    devices = instance_devices(circuits, "bitcell", f"xcore.xslice.xcol0.{read_cell}")
-    table = perturbations(devices, constants, STEP["cell"])
+    devices = instance_devices(circuits, "bitcell", f"xcore.xslice.xcol0.{read_cell}", keep)
+    table = perturbations(devices, constants, STEP["cell"], parameters)
     session = Session(folder, "cell", [f'.include "{BENCHES / "sens" / "cell.inc"}"', ".tran 10p 6n"])
     session.add("save v(wl0) v(xcore.xslice.bl0) v(xcore.xslice.blb0)")
 
@@ -329,9 +334,10 @@ def timer_devices(circuits):
     return devices
 
 
-def timer_block(folder, circuits, constants, vdd):
+def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None):
     """Spread of the wordline's window and of its WL to SAE delay against the timer path's devices."""
-    table = perturbations(timer_devices(circuits), constants, STEP["timer"])
+    devices = [(path, device) for path, device in timer_devices(circuits) if keep is None or keep(path, device)]
+    table = perturbations(devices, constants, STEP["timer"], parameters)
     session = Session(folder, "timer", [f'.include "{BENCHES / "sens" / "timer.inc"}"', ".tran 10p 8n"])
     session.add("save v(wl0) v(sae)")
 
@@ -381,7 +387,7 @@ def first_stage_gain(plus, minus, vdd):
     return differential_gain(output_plus, output_minus, input_plus, input_minus)
 
 
-def amp_block(folder, circuits, constants, vdd, split):
+def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=("sense_amp", "outlatch"), delay=True):
     """Input-referred offset and SAE to DOUT delay against the amplifier's and latch's devices.
 
     The offset is read from SO minus SOB at a fixed time early in
@@ -420,9 +426,10 @@ def amp_block(folder, circuits, constants, vdd, split):
     dout = first_crossing(read_time, vector(read, "v(dout)"), vdd / 2, "rise",
                           first_crossing(read_time, vector(read, "v(sae)"), vdd / 2, "rise"))
 
-    devices = instance_devices(circuits, "sense_amp", "xsa") + instance_devices(circuits, "outlatch", "xol")
-    table = perturbations(devices, constants, STEP["amp"])
-    delay_table = perturbations(devices, constants, STEP["amp_delay"])
+    instances = {"sense_amp": "xsa", "outlatch": "xol"}
+    devices = [found for block in blocks for found in instance_devices(circuits, block, instances[block])]
+    table = perturbations(devices, constants, STEP["amp"], parameters)
+    delay_table = perturbations(devices, constants, STEP["amp_delay"], parameters) if delay else []
     session = Session(folder, "amp", circuit)
     session.add("save v(so) v(sob) v(sae) v(dout)", *early)
 
@@ -446,11 +453,12 @@ def amp_block(folder, circuits, constants, vdd, split):
 
     offset_run(session, "nominal", 0.0)
     offset_run(session, "probe", probe)
-    delay_run(session, "nominal")
+    if delay:
+        delay_run(session, "nominal")
     alter_loop(session, table, lambda run, label: offset_run(run, label, 0.0))
     alter_loop(session, delay_table, delay_run)
     results = session.run()
-    for key in ("q:nominal", "q:probe", "delay:nominal"):
+    for key in ("q:nominal", "q:probe") + (("delay:nominal",) if delay else ()):
         if key not in results:
             raise SensError(f"the amplifier session gave no {key}")
     gain = (results["q:probe"] - results["q:nominal"]) / probe
@@ -458,10 +466,11 @@ def amp_block(folder, circuits, constants, vdd, split):
         raise SensError("the amplifier shows no gain at the fixed time")
     # An input offset that raises SO acts like a positive input; the offset is its negative.
     offset = sensitivities("q", "offset", results["q:nominal"], results, table, scale=-1.0 / gain)
-    delay = sensitivities("delay", "amp_delay", results["delay:nominal"], results, delay_table)
-    nominal = {"offset_mean_v": -results["q:nominal"] / gain, "amp_delay_s": results["delay:nominal"],
-               "fixed_after_sae_s": fixed - start, "stage1_gain": gain_first}
-    return offset + delay, nominal
+    nominal = {"offset_mean_v": -results["q:nominal"] / gain, "fixed_after_sae_s": fixed - start, "stage1_gain": gain_first}
+    if not delay:
+        return offset, nominal
+    nominal["amp_delay_s"] = results["delay:nominal"]
+    return offset + sensitivities("delay", "amp_delay", results["delay:nominal"], results, delay_table), nominal
 
 
 # --------------------------------------------------------------------------
