@@ -14,7 +14,7 @@ FAILRATE_RUNS  := build/failrate
 failrate: synth stimulus $(STAMP)
 	@rm -rf $(FAILRATE_RUNS) && mkdir -p $(FAILRATE_RUNS)
 	@for vdd in $(FAILRATE_VDD); do for temp in $(FAILRATE_TEMP); do echo $$vdd $$temp; done; done | \
-	xargs -P $(FAILRATE_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) model --corner tt --at vdd=$$0,temp=$$1 \
+	xargs -P $(FAILRATE_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) model --corner tt --at vdd=$$0 --at temp=$$1 \
 	  --out $(FAILRATE_RUNS)/vdd$$0_temp$$1 > $(FAILRATE_RUNS)/vdd$$0_temp$$1.log 2>&1 || \
 	  { echo "model at $$0 V and $$1 C failed, see $(FAILRATE_RUNS)/vdd$$0_temp$$1.log"; exit 1; }'
 	$(PYTHON) -m trasens.failmap $(FAILRATE_RUNS) doc/failrate.csv doc/failrate.png
