@@ -37,10 +37,10 @@ $(SLEEP) &: benches/gen_sleep.py benches/gen_stimulus.py trasens/readorder.py tr
 # Benches
 # --------------------------------------------------------------------------
 
-column: synth stimulus
+column: flow stimulus
 	signoff sim $(CONFIG) column --corner tt
 
-sens: synth $(STAMP)
+sens: flow $(STAMP)
 	signoff sim $(CONFIG) sens --corner $(CORNER)
 
 # The bitcell's read current, read bump and idle leakage: no row holds them,
@@ -54,7 +54,7 @@ cell:
 CROSS_CORNERS := fs_cold ff_cold ff_low_hot ss_bcs ff_wcs
 CROSS_BENCHES := cell offset leakage retention column
 
-crossings: synth stimulus
+crossings: flow stimulus
 	@mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done | \
 	xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
@@ -88,7 +88,14 @@ requirements: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' sign-off needs no routed sequencer, so it runs on two
+# jobs while the flow routes it, and the read path's follows on every core.
 check: $(STAMP) synth stimulus layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
+	@test "$(sort $(CONFIGS))" = "signoff/core.toml signoff/trasens.toml" || \
+	  { echo "check: configurations are $(CONFIGS), expected core and trasens"; exit 1; }
+	@status=0; signoff run -j 2 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	$(MAKE) -s flow || status=1; \
+	wait $$core || status=1; cat build/core_signoff.log; \
+	signoff run -j $(JOBS) signoff/trasens.toml || status=1; \
 	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status

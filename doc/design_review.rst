@@ -268,3 +268,55 @@ schematic.
      - Clamp near 0.26 to 0.30 V, cells' bodies on the substrate,
        stacked first-stage tail, 0.3 um PMOS in the latch.
      - Leakage bench; still missed (design failure log, section 4.3).
+
+5. Review of the latched sequencer
+==================================
+
+The flow put the routed sequencer's clock to wordline at 1.548 ns at the
+slow corner, over the plan's 1.35 ns (design failure log, section 1.3). The
+revision latches the row and column selects in the low half, drops the
+enable's delay cell and splits the enable into three drivers. It was
+reviewed against the specification and the plan alone, by working the read
+sequence, reset and the falling edge through the routed netlist with
+OpenSTA at the slow and fast corners. The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A read of column 1 after column 0: with the column in a flip-flop
+       loaded at the rising edge, SEL0_N moved 1.02 ns after CLK at the
+       slow corner, after the wordline had passed 10% of VDD (0.79 ns).
+       The delay cell had hidden this before the revision.
+     - high
+     - The column select is latched in the low half as well, and held
+       between reads. The select lines must settle before the next
+       rising edge (an output delay in the flow's constraints).
+     - ``flow/seq.sdc``; sequencer_setup_slack; the sequencer bench with
+       its reference model, whose column now follows A[0] in the low half
+       of a read cycle.
+   * - L2
+     - TDONE never rises and the address changes: the new row's select
+       rises 0.38 ns after the falling edge at fast, against the enable's
+       fall at 0.20 ns. A data check in the constraints covered only the
+       enable's rise, and its multicycle was dropped when the flow wrote
+       its own constraints.
+     - medium
+     - Both margins are read from the arrival times by the flow's report
+       at each corner: enable_after_rows_ps and rows_after_enable_ps, each
+       a project row with a minimum of 0.
+     - seq_flow bench; rows enable_after_rows_ps and rows_after_enable_ps.
+   * - L3
+     - RST_N released 0.1 ns before a rising edge with REN high: the REN
+       latch is still open and the column latch may miss its recovery
+       time, so a read can start from column 0.
+     - low
+     - None in the logic. The datasheet requires RST_N to be released in
+       the low half of the clock with REN low.
+     - Datasheet, section 3.

@@ -39,6 +39,31 @@ the enable directly, so the timer must drop TDONE during precharge. The
 timer takes TDONE from SAE, which falls once RBL is precharged again (0.3 to
 0.7 ns after PRE_N falls).
 
+1.3 Clock to wordline over its budget once routed
+-------------------------------------------------
+
+The first pass of the sequencer through the kit's OpenROAD flow gave 1.548
+ns from CLK to a wordline at the slow corner, against the plan's budget of
+1.35 ns, so the setup slack was -0.198 ns. The path ran through two clock
+tree buffers (0.27 ns), because the read gate hung on the net that the tree
+was built on, then the delay cell that held the enable behind the row
+flip-flops (0.25 ns), and a buffer that the flow put on the enable's 17
+loads (0.15 ns). Taking the read gate off the tree alone would have let the
+enable overtake the row flip-flops. Fix: the row predecodes are held by
+latches open while CLK is low, so the selects settle in the precharge half
+and the delay cell goes; the enable has three drivers of at most seven loads
+and a NAND2_2 in front of them; every latch and register takes its clock
+from one buffer, where the clock is defined, so the tree is built behind it.
+A make flow run of the revision gave 0.994 ns at slow and 0.445 ns at fast,
+and the selects settle 4.5 ns ahead of the enable.
+
+1.4 Floorplan too narrow for the power grid
+-------------------------------------------
+
+With fewer and smaller cells after 1.3, the flow's floorplan at 30% core
+utilisation was 52.9 um wide, and the kit's power grid stopped
+(PDN-0185): its TopMetal2 straps need 67.2 um. Fix: 15% utilisation.
+
 2. Bitcell and timer
 ====================
 
@@ -312,3 +337,35 @@ and deletes them once loaded, and the two faults' builds drew at the same
 time with one temporary folder between them. Fix: each draw gets its own
 temporary folder (``mk/layout.mk``). A run of the faults alone with 8 jobs
 then caught both.
+
+5.3 Sensitivity fixtures with the whole sequencer
+-------------------------------------------------
+
+With the whole synthesised sequencer in the timer fixture in place of the
+typed copy of its last gates, one transient of the timer session took 4.5
+s of CPU against 1.2 s, so a corner's 230 runs would have taken 17 minutes
+of one core. Cause: the latches, predecoders, clock tree and every other
+wordline gate were simulated in each run, for a window that only the cells
+from CLK to WL0 and TSTART and the loads on their nets can move. Fix: the
+sensitivity bench writes the sequencer's tail from the routed netlist
+(``seq_tail``): those cells whole, the other inputs on their nets as gate
+devices, and the wire capacitors of those nets. A lumped gate's channel
+first sat at its own rail, and the window at tt came out 18.5 ps (4.1%)
+longer than with the whole routed sequencer, because the unselected rows'
+NOR2 input on TDONE is a PMOS stacked away from VDD whose channel follows
+the low wordline. With stacked gates' channels at the other rail, one
+nominal run each at tt gave 461.1 ps with the tail and 451.2 ps with the
+whole sequencer (2.2%), at 3.9 s against 12.2 s for the pair of runs.
+
+5.4 Timer fixture's window longer than the whole read's
+-------------------------------------------------------
+
+The error model's first runs put its mean split 9 to 12.3% above the whole
+circuit's over the five corners, against the 15% that the model's row
+allows, because the timer fixture's window was the longer one (0.477 ns
+against 0.430 ns at tt). The fixture still loaded TSTART with the dummy
+cells that the core had dropped, and its PRE_N had the wire without the
+sixteen precharge units' gates. Fix: TSTART carries the wire alone, and a
+gate-only PMOS of the precharge units' area loads PRE_N. One nominal run of
+the fixture at tt then gave 0.4425 ns, against 0.4432 ns from the core's
+cell fixture.

@@ -31,7 +31,7 @@ export SETUP_SLACK_MARGIN = 0.05
 # Floorplan and placement
 # --------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 15
 export PLACE_DENSITY    = 0.60
 
 # The hand-placed gates stay as written in the RTL: the enable delay and

@@ -51,23 +51,33 @@ if { [llength $ends] == 0 } {
 puts $out "clk_wl_ns = [ns [[lindex $ends 0] data_arrival_time]]"
 
 # --------------------------------------------------------------------------
-# Enable behind the row selects
+# Row selects against the enable
 # --------------------------------------------------------------------------
 
-set selects [get_pins {g_wordline*u_gate/A g_wordline*u_gate/B}]
-if { [llength $selects] != 32 } {
-  error "expected 32 row select pins, found [llength $selects]"
+# The row selects are launched by the latches opening at the falling edge,
+# the enable's rise by the next rising edge and its fall by the falling
+# edge. CLK into the read gate is data at time 0, so its falling edge is
+# taken half a period later. The clock starts at the clock buffer's output,
+# so the selects' arrivals leave out that buffer, which only adds to both
+# margins.
+set period [sta::time_sta_ui [[get_clocks clk] period]]
+set gates [get_cells {g_wordline*u_gate}]
+if { [llength $gates] != 16 } {
+  error "expected 16 wordline gates, found [llength $gates]"
 }
-set ends [find_timing_paths -to $selects -path_delay max -endpoint_path_count 1 -group_path_count 100]
-if { [llength $ends] != 32 } {
-  error "expected a data check on each of the 32 row select pins, found [llength $ends]"
-}
-set worst 1e9
-foreach end $ends {
-  if { ![$end is_data_check] } {
-    error "path to [get_full_name [[$end path] pin]] is no data check"
+set setup 1e9
+set hold 1e9
+foreach gate $gates {
+  set name [get_full_name $gate]
+  set enable [get_pins $name/C]
+  foreach select {A B} {
+    set pin [get_pins $name/$select]
+    set latest [expr { max([get_property $pin arrival_max_rise], [get_property $pin arrival_max_fall]) }]
+    set earliest [expr { min([get_property $pin arrival_min_rise], [get_property $pin arrival_min_fall]) }]
+    set setup [expr { min($setup, $period + [get_property $enable arrival_min_rise] - $latest) }]
+    set hold [expr { min($hold, $earliest - $period / 2.0 - [get_property $enable arrival_max_fall]) }]
   }
-  set worst [expr { min($worst, [sta::time_sta_ui [$end slack]]) }]
 }
-puts $out "enable_after_rows_ps = [format %.1f [expr { $worst * 1000.0 }]]"
+puts $out "enable_after_rows_ps = [format %.1f [expr { $setup * 1000.0 }]]"
+puts $out "rows_after_enable_ps = [format %.1f [expr { $hold * 1000.0 }]]"
 close $out

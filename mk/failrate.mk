@@ -11,7 +11,7 @@ FAILRATE_RUNS  := build/failrate
 
 # One run folder a point, on the tt process. A point that fails stops the
 # target before the table is written.
-failrate: synth stimulus $(STAMP)
+failrate: flow stimulus $(STAMP)
 	@rm -rf $(FAILRATE_RUNS) && mkdir -p $(FAILRATE_RUNS)
 	@for vdd in $(FAILRATE_VDD); do for temp in $(FAILRATE_TEMP); do echo $$vdd $$temp; done; done | \
 	xargs -P $(FAILRATE_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) model --corner tt --at vdd=$$0 --at temp=$$1 \

@@ -17,40 +17,49 @@ module seq (
 );
 
   logic        clk_buf;
-  logic [3:0]  row_high;
-  logic [3:0]  row_low;
-  logic        col_sel;
+  wire  [3:0]  row_high;
+  wire  [3:0]  row_low;
+  wire         col_sel;
   logic        read_latched;
   logic        read_phase;
-  logic        read_delayed;
   logic        tdone_n;
   logic        enable_n;
-  logic        enable;
+  logic [2:0]  enable;
   logic        tie_high;
   logic [15:0] wl_n;
   logic        tstart_n;
 
   // --------------------------------------------------------------------------
-  // Address registers
+  // Address latches
   // --------------------------------------------------------------------------
 
-  // address flop clock
+  // Every latch and register takes its clock from this buffer, and the read
+  // gate takes CLK itself, so the clock tree built behind the buffer is not
+  // in the path from CLK to the wordlines.
   (* keep *) sg13g2_buf_4 u_clk_buf (.X(clk_buf), .A(CLK));
 
-  // Two one-hot predecodes ahead of the registers, merged by each wordline's
-  // first gate, so the row path after the clock is as short as with one
-  // register a row. The address is held between reads.
-  always_ff @(posedge clk_buf or negedge RST_N) begin
-    if (!RST_N) begin
-      row_high <= '0;
-      row_low  <= '0;
-      col_sel  <= 1'b0;
-    end else if (REN) begin
-      row_high <= 4'b1 << A[4:3];
-      row_low  <= 4'b1 << A[2:1];
-      col_sel  <= A[0];
-    end
+  // Two one-hot row predecodes, merged by each wordline's first gate. Their
+  // latches are open while CLK is low, so the row selects settle in the
+  // precharge half and the enable needs no delay behind them at the edge.
+  wire [3:0] high_decoded = 4'b1 << A[4:3];
+  wire [3:0] low_decoded  = 4'b1 << A[2:1];
+
+  for (genvar index = 0; index < 4; index++) begin : g_row
+    (* keep *) sg13g2_dllr_1 u_high (
+      .Q(row_high[index]), .Q_N(), .D(high_decoded[index]), .GATE_N(clk_buf), .RESET_B(RST_N)
+    );
+    (* keep *) sg13g2_dllr_1 u_low (
+      .Q(row_low[index]), .Q_N(), .D(low_decoded[index]), .GATE_N(clk_buf), .RESET_B(RST_N)
+    );
   end
+
+  // The column select is latched in the low half too, so the select lines
+  // have settled before any wordline rises. It is held between reads.
+  wire col_next = REN ? A[0] : col_sel;
+
+  (* keep *) sg13g2_dllr_1 u_col (
+    .Q(col_sel), .Q_N(), .D(col_next), .GATE_N(clk_buf), .RESET_B(RST_N)
+  );
 
   // --------------------------------------------------------------------------
   // Read phase
@@ -59,7 +68,7 @@ module seq (
   // REN is held by a latch open while CLK is low, so the gated clock cannot
   // glitch. The latch reset keeps PRE_N low when reset is released mid-cycle.
   (* keep *) sg13g2_dllr_1 u_ren_latch (
-    .Q(read_latched), .Q_N(), .D(REN), .GATE_N(CLK), .RESET_B(RST_N)
+    .Q(read_latched), .Q_N(), .D(REN), .GATE_N(clk_buf), .RESET_B(RST_N)
   );
   (* keep *) sg13g2_and2_1 u_read_gate (.X(read_phase), .A(CLK), .B(read_latched));
 
@@ -73,16 +82,14 @@ module seq (
   // Wordline enable
   // --------------------------------------------------------------------------
 
-  // The delay cell holds the enable back until the old row select has
-  // fallen and the new one has risen. The undelayed read phase clears the
-  // enable as soon as CLK falls.
-  (* keep *) sg13g2_dlygate4sd1_1 u_enable_delay (.X(read_delayed), .A(read_phase));
-
-  (* keep *) sg13g2_inv_1  u_tdone_inv (.Y(tdone_n), .A(TDONE));
-  (* keep *) sg13g2_nand3_1 u_enable_gate (
-    .Y(enable_n), .A(read_delayed), .B(read_phase), .C(tdone_n)
-  );
-  (* keep *) sg13g2_inv_4  u_enable_drv (.Y(enable), .A(enable_n));
+  // Three enable drivers of at most seven loads each, within the library's
+  // fanout limit, so the flow adds no buffer on the enable. Row 0 and
+  // TSTART share one driver.
+  (* keep *) sg13g2_inv_1   u_tdone_inv (.Y(tdone_n), .A(TDONE));
+  (* keep *) sg13g2_nand2_2 u_enable_gate (.Y(enable_n), .A(read_phase), .B(tdone_n));
+  for (genvar group = 0; group < 3; group++) begin : g_enable
+    (* keep *) sg13g2_inv_4 u_drv (.Y(enable[group]), .A(enable_n));
+  end
 
   // --------------------------------------------------------------------------
   // Wordline and replica start drivers
@@ -94,14 +101,16 @@ module seq (
   (* keep *) sg13g2_tiehi u_tie_high (.L_HI(tie_high));
 
   for (genvar row = 0; row < 16; row++) begin : g_wordline
+    // enable drivers: rows 0 to 5 with TSTART, 6 to 10, 11 to 15
+    localparam int GROUP = row < 6 ? 0 : (row < 11 ? 1 : 2);
     (* keep *) sg13g2_nand3_1 u_gate (
-      .Y(wl_n[row]), .A(row_high[row / 4]), .B(row_low[row % 4]), .C(enable)
+      .Y(wl_n[row]), .A(row_high[row / 4]), .B(row_low[row % 4]), .C(enable[GROUP])
     );
     (* keep *) sg13g2_nor2_2  u_drv  (.Y(WL[row]), .A(wl_n[row]), .B(TDONE));
   end
 
   // same gate and driver as a wordline, so TSTART tracks WL
-  (* keep *) sg13g2_nand3_1 u_tstart_gate (.Y(tstart_n), .A(tie_high), .B(tie_high), .C(enable));
+  (* keep *) sg13g2_nand3_1 u_tstart_gate (.Y(tstart_n), .A(tie_high), .B(tie_high), .C(enable[0]));
   (* keep *) sg13g2_nor2_2  u_tstart_drv  (.Y(TSTART), .A(tstart_n), .B(TDONE));
 
   // --------------------------------------------------------------------------

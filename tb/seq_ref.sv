@@ -28,11 +28,17 @@ module seq_ref (
       column  <= 1'b0;
     end else begin
       reading <= REN;
-      if (REN) begin
-        row    <= A[4:1];
-        column <= A[0];
-      end
+      if (REN)
+        row <= A[4:1];
     end
+  end
+
+  // the column follows A[0] in the low half of a read cycle and holds otherwise
+  always_latch begin
+    if (!RST_N)
+      column = 1'b0;
+    else if (!CLK && REN)
+      column = A[0];
   end
 
   // high half of a read cycle, cut short by TDONE

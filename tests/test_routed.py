@@ -73,9 +73,10 @@ def test_unknown_spef_net_fails(tmp_path):
 # Figures over both corners
 # --------------------------------------------------------------------------
 
-def corner_text(corner, setup, hold, clk_wl, enable, rules=0):
+def corner_text(corner, setup, hold, clk_wl, enable, rules=0, rows=50.0):
     return (f"rule_violations = {rules}\ncorner = {corner}\nsetup_slack_ns = {setup}\n"
-            f"hold_slack_ns = {hold}\nclk_wl_ns = {clk_wl}\nenable_after_rows_ps = {enable}\n")
+            f"hold_slack_ns = {hold}\nclk_wl_ns = {clk_wl}\nenable_after_rows_ps = {enable}\n"
+            f"rows_after_enable_ps = {rows}\n")
 
 
 ROUTE = json.dumps({"detailedroute__route__drc_errors": 2,
@@ -87,12 +88,12 @@ ROUTE = json.dumps({"detailedroute__route__drc_errors": 2,
 def test_worst_of_both_corners(order):
     first, second = order
     corners = {
-        first: seqflow.read_corner(corner_text(first, -0.2, 0.4, 1.5, 80.0, rules=1), first),
-        second: seqflow.read_corner(corner_text(second, 0.1, 0.15, 0.7, 25.0), second),
+        first: seqflow.read_corner(corner_text(first, -0.2, 0.4, 1.5, 80.0, rules=1, rows=6.0), first),
+        second: seqflow.read_corner(corner_text(second, 0.1, 0.15, 0.7, 25.0, rows=70.0), second),
     }
     figures = seqflow.combine(corners, seqflow.read_route(ROUTE))
     assert figures == {"setup_slack_ns": -0.2, "hold_slack_ns": 0.15, "violations": 4,
-                       "clk_wl_ns": 1.5, "enable_after_rows_ps": 25.0}
+                       "clk_wl_ns": 1.5, "enable_after_rows_ps": 25.0, "rows_after_enable_ps": 6.0}
 
 
 def test_wrong_corner_fails():

@@ -194,49 +194,108 @@ def _kit_and_cells():
     return circuits
 
 
-def test_driver_cone_of_the_timer_bench():
-    instances = sens.bench_instances(ROOT / "benches" / "sens" / "timer.inc")
-    cone = sens.driver_cone(instances, _kit_and_cells(), ["wl0", "tstart"], sens.SEQUENCER_INPUTS)
-    drivers = {name: model for name, model in cone}
-    by_output = {nodes[0]: name for name, nodes, model in instances if model.startswith("sg13g2_")}
-    for net in ("wl0", "wl_n0", "tstart", "tstart_n", "enable", "enable_n", "tdone_n"):
-        assert by_output[net] in drivers, net
-    assert len(drivers) == 7
-    assert drivers[by_output["wl0"]] == "sg13g2_nor2_2"
-    assert drivers[by_output["tstart"]] == "sg13g2_nor2_2"
-    assert drivers[by_output["wl_n0"]] == drivers[by_output["tstart_n"]] == "sg13g2_nand3_1"
+def _sequencer():
+    return _kit_and_cells() | netlist.read(ROOT / "build" / "seq.spice")
 
 
-def test_driver_cone_stops_at_the_sequencer_inputs():
-    circuits = _kit_and_cells()
-    instances = [("xa", ["wl", "mid", "vdd", "0"], "sg13g2_inv_1"), ("xb", ["mid", "row_high", "vdd", "0"], "sg13g2_inv_1"),
-                 ("xc", ["row_high", "clk", "vdd", "0"], "sg13g2_inv_1"), ("xt", ["hi", "vdd", "0"], "sg13g2_tiehi"),
-                 ("xd", ["other", "hi", "vdd", "0"], "sg13g2_inv_1")]
-    assert sens.driver_cone(instances, circuits, ["wl"], {"row_high"}) == [("xa", "sg13g2_inv_1"), ("xb", "sg13g2_inv_1")]
-    assert len(sens.driver_cone(instances, circuits, ["wl"], set())) == 3
-    assert sens.driver_cone(instances, circuits, ["other"], set()) == [("xd", "sg13g2_inv_1")]
+def test_window_cells_of_the_sequencer():
+    drivers = sens.sequencer_cells(_sequencer())
+    cells = dict(sens.window_cells(drivers, "wl[0]", "tstart", "tdone"))
+    by_output = {net: instance for net, (instance, _, _, _) in drivers.items()}
+    assert cells[by_output["wl[0]"]] == cells[by_output["tstart"]] == "sg13g2_nor2_2"
+    assert sorted(cells.values()) == sorted(["sg13g2_nor2_2", "sg13g2_nor2_2", "sg13g2_nand3_1", "sg13g2_nand3_1",
+                                             "sg13g2_nand2_2", "sg13g2_inv_4", "sg13g2_inv_1"])
 
 
-def test_driver_cone_fails_on_an_undriven_end_or_unknown_cell():
-    circuits = _kit_and_cells()
+def _made_up(*cells):
+    return {output: (name, "sg13g2_inv_1", inputs, {}) for name, output, inputs in cells}
+
+
+def test_window_cells_drop_what_starts_both_edges_alike():
+    # clock -> shared -> (wordline gate, start gate); TDONE clears the enable
+    drivers = _made_up(("xshared", "phase", ["clk"]), ("xenable", "enable", ["phase", "tdone_n"]),
+                       ("xclear", "tdone_n", ["tdone"]), ("xword", "wl", ["enable", "row"]),
+                       ("xstart", "tstart", ["enable"]), ("xrow", "row", []))
+    assert [name for name, _ in sens.window_cells(drivers, "wl", "tstart", "tdone")] == \
+        ["xclear", "xenable", "xstart", "xword"]
+
+
+def test_window_cells_keep_a_cell_on_one_path_only_in_both_orders():
+    drivers = _made_up(("xa", "wl", ["mid"]), ("xb", "mid", ["clk"]), ("xc", "tstart", ["clk"]))
+    assert [name for name, _ in sens.window_cells(drivers, "wl", "tstart", "tdone")] == ["xa", "xb", "xc"]
+    assert [name for name, _ in sens.window_cells(drivers, "tstart", "wl", "tdone")] == ["xa", "xb", "xc"]
+
+
+def test_window_cells_fail_on_an_undriven_end():
     with pytest.raises(sens.SensError, match="drives"):
-        sens.driver_cone([("xa", ["wl", "a", "vdd", "0"], "sg13g2_inv_1")], circuits, ["other"], set())
-    with pytest.raises(netlist.NetlistError):
-        sens.driver_cone([("xa", ["wl", "a", "vdd", "0"], "sg13g2_no_such_cell")], circuits, ["wl"], set())
+        sens.window_cells(_made_up(("xa", "wl", ["clk"])), "wl", "tstart", "tdone")
+
+
+def test_sequencer_cells_fail_on_a_wrong_instance(tmp_path):
+    kit = _kit_and_cells()
+    (tmp_path / "seq.spice").write_text(".subckt seq A Y VDD VSS\nX1 Y A VDD sg13g2_inv_1\n.ends\n")
     with pytest.raises(sens.SensError, match="ports"):
-        sens.driver_cone([("xa", ["wl", "a", "0"], "sg13g2_inv_1")], circuits, ["wl"], set())
+        sens.sequencer_cells(kit | netlist.read(tmp_path / "seq.spice"))
+    (tmp_path / "seq.spice").write_text(".subckt seq A Y VDD VSS\nX1 Y A VDD VSS inverter\n.ends\n")
+    with pytest.raises(sens.SensError, match="kit cell"):
+        sens.sequencer_cells(kit | netlist.read(tmp_path / "seq.spice"))
 
 
-def test_missing_bench_file_fails(tmp_path):
-    with pytest.raises(sens.SensError):
-        sens.bench_instances(tmp_path / "absent.inc")
-    (tmp_path / "empty.inc").write_text("* nothing\nV1 a 0 1\n")
-    with pytest.raises(sens.SensError):
-        sens.bench_instances(tmp_path / "empty.inc")
+def test_registers_end_the_trace():
+    models = [(model, inputs) for _, model, inputs, _ in sens.sequencer_cells(_sequencer()).values()]
+    assert any(model == "sg13g2_dllr_1" for model, _ in models)
+    assert all(not inputs for model, inputs in models if model in ("sg13g2_dfrbpq_1", "sg13g2_dllr_1"))
+    assert all(inputs for model, inputs in models if model == "sg13g2_dlygate4sd1_1")
+
+
+TINY = """.subckt seq CLK TDONE WL[0] TSTART PRE_N VDD VSS
+Xlatch row n1 CLK VDD VSS sg13g2_dlhq_1
+Xread phase CLK row VDD VSS sg13g2_and2_1
+Xpre PRE_N phase VDD VSS sg13g2_buf_8
+Xword WL[0] phase TDONE VDD VSS sg13g2_nor2_1
+Xstart TSTART phase TDONE VDD VSS sg13g2_nor2_1
+Xother spare TDONE phase VDD VSS sg13g2_nor2_1
+Xfar n1 spare VDD VSS sg13g2_inv_1
+CW0 TDONE VSS 2.5f
+CW1 phase VSS 1f
+CW2 n1 VSS 7f
+.ends
+"""
+
+
+def test_sequencer_tail_keeps_the_cones_and_loads_the_rest(tmp_path):
+    (tmp_path / "seq.spice").write_text(TINY)
+    circuits = _kit_and_cells() | netlist.read(tmp_path / "seq.spice")
+    wires = sens.sequencer_wires(tmp_path / "seq.spice")
+    assert wires == pytest.approx({"tdone": 2.5e-15, "phase": 1e-15, "n1": 7e-15})
+    lines = sens.sequencer_tail(circuits, wires)
+    assert lines[0] == ".subckt seq_tail WL0 TSTART PRE_N TDONE CLK HELD VDD VSS"
+    kept = {line.split()[0] for line in lines if line.startswith("X") and not line.startswith("XLOAD")}
+    assert kept == {"Xread", "Xpre", "Xword", "Xstart"}
+    assert "Xread phase CLK HELD VDD VSS sg13g2_and2_1" in lines
+    # the spare NOR2 loads TDONE and the read phase, and the latch CLK, with their gates alone
+    loads = [line.split() for line in lines if line.startswith("XLOAD")]
+    assert {(words[2], words[5]) for words in loads} == {(net, f"sg13_lv_{kind}") for net in ("TDONE", "phase", "CLK")
+                                                          for kind in ("nmos", "pmos")}
+    capacitors = [line.split() for line in lines if line.startswith("CWIRE")]
+    assert sorted((words[1], float(words[3])) for words in capacitors) == [("TDONE", 2.5e-15), ("phase", 1e-15)]
+
+
+def test_sequencer_tail_fails_on_a_floating_input(tmp_path):
+    (tmp_path / "seq.spice").write_text(TINY.replace("Xread phase CLK row", "Xread phase floating row"))
+    circuits = _kit_and_cells() | netlist.read(tmp_path / "seq.spice")
+    with pytest.raises(sens.SensError, match="floating"):
+        sens.sequencer_tail(circuits, {})
+
+
+def test_wire_not_to_ground_fails(tmp_path):
+    (tmp_path / "seq.spice").write_text(TINY.replace("CW0 TDONE VSS 2.5f", "CW0 TDONE VDD 2.5f"))
+    with pytest.raises(sens.SensError, match="VSS"):
+        sens.sequencer_wires(tmp_path / "seq.spice")
 
 
 def test_timer_devices_set_the_window_and_sae():
-    circuits = _kit_and_cells()
+    circuits = _sequencer()
     devices = sens.timer_devices(circuits)
     timer = [device for path, device in devices if path == "xtim"]
     channels = [{device.drain.lower(), device.source.lower()} for device in timer]
@@ -246,8 +305,7 @@ def test_timer_devices_set_the_window_and_sae():
     replica = [path for path, _ in devices if path.startswith("xrep.")]
     assert replica and all(path.startswith("xrep.") for path in replica)
     kit = {path for path, _ in devices if not path.startswith(("xtim", "xrep."))}
-    assert kit == {name for name, _ in sens.driver_cone(sens.bench_instances(ROOT / "benches" / "sens" / "timer.inc"),
-                                                         circuits, ["wl0", "tstart"], sens.SEQUENCER_INPUTS)}
+    assert kit == {f"xseq.{name}" for name, _ in sens.window_cells(sens.sequencer_cells(circuits), "wl[0]", "tstart", "tdone")}
 
 
 def test_stop_after_takes_the_later_moment():

@@ -72,7 +72,8 @@ def window_figures(data, wordline, high, low, vdd, start):
 def column_nominal(folder, vdd):
     """The column block's read of row 0 from restored bitlines, as the cell session runs it."""
     vectors = "v(wl0) v(xcore.xslice.bl0) v(xcore.xslice.blb0)"
-    session = Session(folder, "column", [f'.include "{BENCHES / "sens" / "cell.inc"}"', ".tran 10p 6n"])
+    session = Session(folder, "column", [f'.include "{folder / sens.TAIL}"', f'.include "{BENCHES / "sens" / "cell.inc"}"',
+                                         ".tran 10p 6n"])
     session.add(f"save {vectors}", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata column.dat {vectors}")
     session.run()
     return window_figures(read_wrdata(folder / "column.dat"), "v(wl0)", "v(xcore.xslice.bl0)", "v(xcore.xslice.blb0)", vdd, 0.0)
@@ -148,6 +149,7 @@ def main():
         circuits |= netlist.read(sens.ROOT / "top" / level)
     constants = netlist.mismatch_constants(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"))
 
+    sens.write_tail(folder, circuits)
     read = whole_read(folder, vdd)
 
     # column block

@@ -28,14 +28,14 @@ STEP = {"amp": 0.1, "amp_delay": 1.0, "timer": 1.0, "cell": 1.0}
 
 FIRST_STAGE_NODES = {"tail", "di", "dib"}
 
-# The trace of the sequencer's tail in the timer bench stops at the row
-# predecode flops, which settle before the enable, and at the read gate and
-# delay cell, which start WL and TSTART alike.
-SEQUENCER_INPUTS = {"row_high", "row_low", "read_phase", "read_delayed"}
-KIT_OUTPUTS = ("Y", "X", "Q", "L_HI", "L_LO")
+KIT_OUTPUTS = ("Y", "X", "Q", "Q_N", "L_HI", "L_LO")
+REGISTER_PINS = {"CLK", "GATE", "GATE_N"}
 
 # input of the runs that read the first stage's gain
 GAIN_INPUT = 5e-3
+
+# the sequencer's cells that the cell and timer sessions simulate
+TAIL = "seq_tail.spice"
 
 
 class SensError(RuntimeError):
@@ -102,60 +102,155 @@ def instance_devices(circuits, top, path, keep=None):
     return found
 
 
-def bench_instances(path):
-    """(name, nodes, model) of every subcircuit instance at the top level of a bench file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SensError(f"{path}: no such bench file")
-    found, depth = [], 0
-    for line in netlist._lines(path.read_text()):
+def sequencer_cells(circuits, name="seq"):
+    """{output net: (instance, model, input nets, pins)} of the sequencer's kit cells, registers with no inputs."""
+    drivers = {}
+    for instance, nodes, model in netlist.subcircuit(circuits, name).instances:
+        if not model.startswith("sg13g2_"):
+            raise SensError(f"{instance} of the sequencer is a {model}, not a kit cell")
+        cell = netlist.subcircuit(circuits, model)
+        if len(cell.ports) != len(nodes):
+            raise SensError(f"{instance} has {len(nodes)} nodes, {model} has {len(cell.ports)} ports")
+        pins = {port.upper(): node.lower() for port, node in zip(cell.ports, nodes)}
+        # antenna diodes, fillers and decaps drive nothing
+        outputs = [pins[pin] for pin in KIT_OUTPUTS if pin in pins]
+        inputs = [] if REGISTER_PINS & pins.keys() else \
+            [node for pin, node in pins.items() if pin not in KIT_OUTPUTS + ("VDD", "VSS")]
+        for output in outputs:
+            drivers[output] = (instance.lower(), model, inputs, pins)
+    return drivers
+
+
+def window_cells(drivers, wordline, start, clear):
+    """Kit cells that can move the window from the wordline's rise to its fall.
+
+    The wordline and TSTART are traced back through combinational cells to
+    the registers and ports. A cell on both traces starts the wordline and
+    TSTART alike, so it moves the window only when the clear (TDONE) reaches
+    it, as it reaches the enable.
+    """
+    def cone(end):
+        if end not in drivers:
+            raise SensError(f"no kit cell drives {end}")
+        cells, queue, seen = set(), [end], set()
+        while queue:
+            net = queue.pop()
+            if net in seen or net not in drivers:
+                continue
+            seen.add(net)
+            instance, model, inputs, _ = drivers[net]
+            if inputs:
+                cells.add((instance, model))
+                queue.extend(inputs)
+        return cells
+
+    cleared, reached, grown = set(), {clear}, True
+    while grown:
+        grown = False
+        for net, (instance, model, inputs, _) in drivers.items():
+            if inputs and reached & set(inputs) and net not in reached:
+                reached.add(net)
+                cleared.add((instance, model))
+                grown = True
+    on_wordline, on_start = cone(wordline), cone(start)
+    return sorted((on_wordline ^ on_start) | (on_wordline & on_start & cleared))
+
+
+def sequencer_tail(circuits, wires, ends=("wl[0]", "tstart", "pre_n"), name="seq"):
+    """SPICE lines of seq_tail: the sequencer's cells that drive the ends, with the rest as loads.
+
+    Every combinational cell traced back from the ends to the registers and
+    ports is kept whole, with its instance name, so the paths that alter
+    reaches are the sequencer's own. Every other cell input on those nets
+    is kept as its gates alone, lumped into one device a type and length,
+    and each net keeps its wire capacitance. A lumped gate's channel sits at
+    its own rail when the device touches that rail, and at the other rail
+    when it is stacked away from it: the other cells' stacks are off during
+    a read, so their inner nodes follow their outputs.
+    The register outputs in the cones are held high (port HELD), as in a
+    read of row 0, and CLK and TDONE are ports.
+    """
+    drivers = sequencer_cells(circuits, name)
+    sequencer = netlist.subcircuit(circuits, name)
+    ports = {"clk": "CLK", "tdone": "TDONE", "vdd": "VDD", "vss": "VSS"}
+    ports |= {end: end.replace("[", "").replace("]", "").upper() for end in ends}
+    kept, nets, held, queue = {}, set(), set(), list(ends)
+    while queue:
+        net = queue.pop()
+        if net in nets:
+            continue
+        nets.add(net)
+        if net not in drivers:
+            if net not in ports:
+                raise SensError(f"net {net} of the sequencer's tail has no driver and is no port")
+            continue
+        instance, model, inputs, pins = drivers[net]
+        if not inputs and model.startswith(("sg13g2_tie", )):
+            kept[instance] = (model, pins)
+        elif not inputs:
+            held.add(net)
+        else:
+            kept[instance] = (model, pins)
+            queue.extend(inputs)
+
+    def node(net):
+        if net in held:
+            return "HELD"
+        return ports.get(net, net.replace("[", "_").replace("]", "_"))
+
+    lines = [f".subckt seq_tail {' '.join(ports[end] for end in ends)} TDONE CLK HELD VDD VSS"]
+    for instance, nodes, model in sequencer.instances:
+        if instance.lower() in kept:
+            lines.append(f"{instance} {' '.join(node(net.lower()) for net in nodes)} {model}")
+
+    # gates of every other cell on the kept nets
+    gates = {}
+    for instance, nodes, model in sequencer.instances:
+        if instance.lower() in kept:
+            continue
+        cell = netlist.subcircuit(circuits, model)
+        pins = {port.upper(): net.lower() for port, net in zip(cell.ports, nodes)}
+        for device in cell.devices:
+            net = pins.get(device.gate.upper())
+            if net in nets and net not in held:
+                own = "VSS" if device.kind == "nmos" else "VDD"
+                ends = {device.drain.upper(), device.source.upper()}
+                channel = own if own in ends else ("VDD" if own == "VSS" else "VSS")
+                key = (net, device.kind, device.length, channel)
+                gates[key] = gates.get(key, 0.0) + device.width
+    for index, ((net, kind, length, channel), width) in enumerate(sorted(gates.items())):
+        body = "VSS" if kind == "nmos" else "VDD"
+        lines.append(f"XLOAD{index} {channel} {node(net)} {channel} {body} sg13_lv_{kind} "
+                     f"w={width * 1e6:.3f}u l={length * 1e6:.3f}u")
+
+    for wire, (net, farad) in enumerate(sorted(wires.items())):
+        if net in nets and net not in held:
+            lines.append(f"CWIRE{wire} {node(net)} VSS {farad:.4e}")
+    lines.append(".ends seq_tail")
+    return lines
+
+
+def write_tail(folder, circuits):
+    """The sequencer's tail for the cell and timer sessions, from the supplied netlist."""
+    lines = sequencer_tail(circuits, sequencer_wires(os.environ["SIGNOFF_NETLIST"]))
+    (folder / TAIL).write_text("\n".join(["* generated by trasens/sens.py from the sequencer's netlist", *lines, ""]))
+
+
+def sequencer_wires(path, name="seq"):
+    """{net: capacitance} of the wire capacitors to VSS inside the sequencer's subcircuit."""
+    wires, inside = {}, False
+    for line in netlist._lines(Path(path).read_text(errors="replace")):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            depth += 1
+            inside = words[1].lower() == name
         elif head == ".ends":
-            depth -= 1
-        elif depth == 0 and head.startswith("x"):
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            found.append((words[0].lower(), nodes[:-1], nodes[-1]))
-    if not found:
-        raise SensError(f"{path}: no instance")
-    return found
-
-
-def driver_cone(instances, circuits, ends, stops):
-    """Kit standard cells that drive the end nets, traced back through kit cells to the stop nets.
-
-    A cell's output is its Y, X, Q or tie pin. Cells without an input (ties)
-    are left out, since they have no delay to move.
-    """
-    drivers = {}
-    for name, nodes, model in instances:
-        if not model.startswith("sg13g2_"):
-            continue
-        cell = netlist.subcircuit(circuits, model)
-        if len(cell.ports) != len(nodes):
-            raise SensError(f"{name} has {len(nodes)} nodes, {model} has {len(cell.ports)} ports")
-        pins = dict(zip((port.upper() for port in cell.ports), nodes))
-        output = next((pins[pin] for pin in KIT_OUTPUTS if pin in pins), None)
-        if output is None:
-            raise SensError(f"{model} has no output pin among {KIT_OUTPUTS}")
-        inputs = [node for pin, node in pins.items() if pin not in KIT_OUTPUTS + ("VDD", "VSS")]
-        drivers.setdefault(output, []).append((name, model, inputs))
-    chosen, queue, seen = [], list(ends), set()
-    while queue:
-        net = queue.pop()
-        if net in seen or net in stops:
-            continue
-        seen.add(net)
-        for name, model, inputs in drivers.get(net, []):
-            if inputs:
-                chosen.append((name, model))
-                queue.extend(inputs)
-    missing = [net for net in ends if net not in drivers]
-    if missing:
-        raise SensError(f"no kit cell drives {missing}")
-    return sorted(set(chosen))
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) < 4 or words[2].lower() not in ("vss", "0"):
+                raise SensError(f"wire capacitor {words[0]} is not to VSS")
+            wires[words[1].lower()] = wires.get(words[1].lower(), 0.0) + netlist.number(words[3])
+    return wires
 
 
 def perturbations(devices, constants, step, parameters=None):
@@ -268,7 +363,8 @@ def cell_block(folder, circuits, constants, vdd, parameters=None, keep=None):
     read_cell = next(name for name, nodes, model in column.instances if model.lower() == "bitcell" and "WL0" in nodes)
     devices = instance_devices(circuits, "bitcell", f"xcore.xslice.xcol0.{read_cell}", keep)
     table = perturbations(devices, constants, STEP["cell"], parameters)
-    session = Session(folder, "cell", [f'.include "{BENCHES / "sens" / "cell.inc"}"', ".tran 10p 6n"])
+    session = Session(folder, "cell", [f'.include "{folder / TAIL}"', f'.include "{BENCHES / "sens" / "cell.inc"}"',
+                                       ".tran 10p 6n"])
     session.add("save v(wl0) v(xcore.xslice.bl0) v(xcore.xslice.blb0)")
 
     def measure(run, label, stop="$tstop"):
@@ -298,8 +394,8 @@ def timer_devices(circuits):
 
     A timer device counts when its channel touches SAE, TDONE, RWL, a node
     in series with one of them, or a node whose voltage steers one of them,
-    so the SAE_N driver is left out. The tail's kit cells are found by
-    tracing back from WL0 and TSTART in the bench.
+    so the SAE_N driver is left out. The sequencer's kit cells are traced
+    in its own netlist, the one that the bench instances.
     """
     replica = netlist.subcircuit(circuits, "replica_column")
     cell = netlist.subcircuit(circuits, "replica_cell")
@@ -329,9 +425,8 @@ def timer_devices(circuits):
                                lambda device: bool({device.drain.lower(), device.source.lower()} & upstream))
     for name in active:
         devices += instance_devices(circuits, "replica_cell", f"xrep.{name}", lambda device: device.name in chosen)
-    for name, model in driver_cone(bench_instances(BENCHES / "sens" / "timer.inc"), circuits, ["wl0", "tstart"],
-                                   SEQUENCER_INPUTS):
-        devices += instance_devices(circuits, model, name)
+    for name, model in window_cells(sequencer_cells(circuits), "wl[0]", "tstart", "tdone"):
+        devices += instance_devices(circuits, model, f"xseq.{name}")
     return devices
 
 
@@ -339,7 +434,8 @@ def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None):
     """Spread of the wordline's window and of its WL to SAE delay against the timer path's devices."""
     devices = [(path, device) for path, device in timer_devices(circuits) if keep is None or keep(path, device)]
     table = perturbations(devices, constants, STEP["timer"], parameters)
-    session = Session(folder, "timer", [f'.include "{BENCHES / "sens" / "timer.inc"}"', ".tran 10p 8n"])
+    session = Session(folder, "timer", [f'.include "{folder / TAIL}"', f'.include "{BENCHES / "sens" / "timer.inc"}"',
+                                        ".tran 10p 8n"])
     session.add("save v(wl0) v(sae)")
 
     # Both edges are read at half VDD, where they are steep. Read at 10% of
@@ -498,6 +594,8 @@ def main():
     for level in ("column.sp", "replica_column.sp"):
         circuits |= netlist.read(ROOT / "top" / level)
     constants = netlist.mismatch_constants(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"))
+
+    write_tail(folder, circuits)
 
     # The cell and timer sessions run beside the read and amplifier sessions,
     # each ngspice on one thread, so a corner takes about as long as its

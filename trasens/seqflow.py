@@ -8,7 +8,7 @@ import sys
 
 CORNERS = ("slow", "fast")
 CORNER_FIGURES = ("setup_slack_ns", "hold_slack_ns", "clk_wl_ns", "enable_after_rows_ps",
-                  "rule_violations")
+                  "rows_after_enable_ps", "rule_violations")
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets",
               "detailedroute__antenna__violating__pins")
 
@@ -72,6 +72,7 @@ def combine(corners, route_violations):
         "violations": route_violations + int(sum(figures["rule_violations"] for figures in values)),
         "clk_wl_ns": max(figures["clk_wl_ns"] for figures in values),
         "enable_after_rows_ps": min(figures["enable_after_rows_ps"] for figures in values),
+        "rows_after_enable_ps": min(figures["rows_after_enable_ps"] for figures in values),
     }
 
 
