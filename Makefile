@@ -88,13 +88,14 @@ requirements: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells' sign-off needs no routed sequencer, so it runs on two
-# jobs while the flow routes it, and the read path's follows on every core.
+# The drawn cells' sign-off needs no routed sequencer, so it runs on six
+# jobs while the flow routes on two, and the read path's follows on every
+# core.
 check: $(STAMP) synth stimulus layout
 	$(PYTHON) -m pytest -q tests
 	@test "$(sort $(CONFIGS))" = "signoff/core.toml signoff/trasens.toml" || \
 	  { echo "check: configurations are $(CONFIGS), expected core and trasens"; exit 1; }
-	@status=0; signoff run -j 2 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	@status=0; signoff run -j 6 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
 	$(MAKE) -s flow || status=1; \
 	wait $$core || status=1; cat build/core_signoff.log; \
 	signoff run -j $(JOBS) signoff/trasens.toml || status=1; \

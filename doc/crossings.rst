@@ -130,3 +130,49 @@ No block stopped working at a crossing. The leakage at ff_low_hot
 the specification sets that limit; it is listed with the leakage row in
 the pending list. The systematic offset was below 0.05 mV at every
 crossing.
+
+4. Column with the routed sequencer
+===================================
+
+The sequencer was then latched and routed, and every bench took its routed
+netlist. ``make crossings`` ran again in the run named N, 2026-12-25 and 26,
+23:58 to 00:06 UTC, on the sources of the commit that added this
+section. The cell, leakage and retention figures at fs_cold and
+ff_low_hot, read against the table of section 2, are those of run F, and
+the offset stayed within 0.04 mV at every crossing. The table gives
+the column's figures of run N. Every read was correct, no cell flipped,
+and PRE_N was high before any wordline rose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read errors
+     - Clock to data
+     - WL fall after SAE
+     - PRE_N before the first wordline
+   * - fs_cold
+     - 0
+     - 2.40 ns
+     - -58 ps
+     - 293 ps
+   * - ff_cold
+     - 0
+     - 1.33 ns
+     - -24 ps
+     - 151 ps
+   * - ff_low_hot
+     - 0
+     - 2.15 ns
+     - -33 ps
+     - 239 ps
+   * - ss_bcs
+     - 0
+     - 3.11 ns
+     - -61 ps
+     - 367 ps
+   * - ff_wcs
+     - 0
+     - 1.35 ns
+     - -24 ps
+     - 152 ps

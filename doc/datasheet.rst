@@ -21,10 +21,10 @@ yield from the start, from the mismatch sensitivity of every device that
 can move a figure (section 6).
 
 The figures of this datasheet are from the schematic with estimated wire
-loads, except those of the drawn precharge, column mux and sense
-amplifier, which are from their extracted layout (section 8). Read energy
-and leakage miss their limits, and the error model and the sequencer's
-timing flow are not built yet (section 9).
+loads and the sequencer's routed netlist, except those of the drawn
+precharge, column mux and sense amplifier, which are from their extracted
+layout (section 8), and those of the error model (section 7). Read energy
+and leakage miss their limits (section 9).
 
 The table gives the operating conditions.
 
@@ -131,12 +131,12 @@ table.
 --------
 
 A read starts on the rising clock edge with REN high. The row address is
-predecoded ahead of the sequencer's registers, which load the row selects
-and the column bit on that edge, and the column bit drives SEL0_N and
-SEL1_N until the next read. PRE_N rises, and the wordline enable is
-launched through a delay cell, so that the old row select has fallen and
-the new one has risen before any wordline rises. Every wordline and
-TSTART leave the sequencer through identical NAND3 and NOR2 cells.
+predecoded into two one-hot groups, and latches that are open while CLK is
+low hold them and the column bit, so the row selects, SEL0_N and SEL1_N
+have settled in the precharge half before the edge. The column bit is held
+between reads. PRE_N rises with CLK, and the wordline enable follows
+through the read gate and three drivers. Every wordline and TSTART leave
+the sequencer through identical NAND3 and NOR2 cells.
 
 The selected cell pulls one bitline of each pair down. In the timer, four
 replica cells pull the replica bitline down four times faster than a read
@@ -171,7 +171,10 @@ rising edge.
 
 RST_N low forces the idle state (PRE_N low, every wordline low) and
 selects column 0 (SEL0_N low, SEL1_N high), so that no sequencer output is
-unknown after reset.
+unknown after reset. RST_N must be released in the low half of the clock
+with REN low. Released just before a rising edge with REN high, the REN
+latch is still open and the column latch may miss its recovery time, so a
+read could start from column 0.
 
 4. Timing
 =========
@@ -179,10 +182,52 @@ unknown after reset.
 Clock to data is taken from CLK at VDD/2, at the testbench's clock source
 ahead of its kit buffer, to DOUT at VDD/2. DOUT drives the D pin of a kit
 flip-flop and 20 um of wire. The testbenches apply A and REN through kit
-buffers with 100 ps edges at the falling clock edge before each read,
-which is the set-up under which every figure here was measured. The
-minimum set-up and hold times of A and REN come from the sequencer's
-timing flow, which is not built yet (section 9).
+buffers with 100 ps edges at the falling clock edge before each read, and
+hold them until the next falling edge. Every transistor figure here was
+measured that way.
+
+The sequencer is routed by the kit's OpenROAD flow (``make flow``) at 100
+MHz, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners with a 5% derate, with A, REN and RST_N constrained to arrive 0.3
+ns after the falling edge. The row and column latches are open while CLK
+is low, so an address that arrives there is carried through the latch
+(time borrowing), and the setup slack reads 0 at the latch inputs. The
+margin that the borrowing leaves is checked where the selects meet the
+enable. The table gives the flow's figures from run K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Figure, routed sequencer
+     - Run K
+     - Row
+   * - CLK to any wordline, worst corner
+     - 1.008 ns (0.44 ns at fast)
+     - clk_wl_ns, 1.35 ns or less
+   * - Row selects settled before the enable rises
+     - 4551 ps
+     - enable_after_rows_ps, 0 or more
+   * - Row selects changing after the enable falls
+     - 5.7 ps
+     - rows_after_enable_ps, 0 or more
+   * - Worst setup slack
+     - 0 ns (borrowed at the latches)
+     - sequencer_setup_slack
+   * - Worst hold slack
+     - 4.615 ns
+     - sequencer_hold_slack
+   * - Routing, antenna and design-rule violations
+     - 0
+     - sequencer_route
+
+The address can therefore arrive up to about 4.5 ns after the falling edge
+before a row select is late at the slow corner, but no transistor bench
+has read with an address that late. A and REN must not change before the
+falling edge that ends a read. The margin of the row selects behind the
+enable's fall (5.7 ps at the fast corner) leaves out the clock buffer's
+delay, so it is a lower bound. It matters only when TDONE has not cleared
+the enable.
 
 The table gives the timing requirements and limits.
 
@@ -216,7 +261,7 @@ wordline, wordline to SAE) is in the sens bench's table of section 6.
 .. figure:: tcq_corners.png
    :width: 600
 
-   Clock to data at each corner, worst of 32 reads, run E (schematic).
+   Clock to data at each corner, worst of 32 reads, run K (schematic, routed sequencer).
 
 5. Specification rows
 =====================
@@ -235,11 +280,11 @@ run are listed as not run, and stretch rows gate nothing. Note that
 clock_to_data and offset_sigma ask for the extracted core in the column,
 while their figures are still from the schematic (section 8).
 
-The figures come from two runs. Run E is ``make check`` on the working
-tree that became commit a18c25e, with 8 jobs and fixed mismatch seeds. Run
-H is ``signoff run -j 2 signoff/core.toml`` after ``make layout``, on
-commit 468b063, and ended SIGNOFF PASS. The drawn cells did not change
-between the two commits.
+The figures come from run K, ``make check`` on the working tree that
+became the commit holding this datasheet, with 8 jobs and fixed mismatch
+seeds, 2026-12-25, 23:10 to 23:58 UTC. It ended SIGNOFF PASS for the drawn
+cells and SIGNOFF OPEN for the read path, with read energy and leakage
+unmet and on the pending list, and every planted fault caught.
 
 .. include:: datasheet_results.rst
 
@@ -250,7 +295,7 @@ propagates from its sensitivities.
 .. figure:: offset_samples.png
    :width: 600
 
-   Amplifier offset at each corner, run E (schematic).
+   Amplifier offset at each corner, run K (schematic).
 
 6. Yield estimate
 =================
@@ -289,45 +334,86 @@ an open item (section 9).
 7. Error model
 ==============
 
-``make failrate`` runs the Python error model over supply and
-temperature. It predicts the bitline split from the bitline slope and the
-timer's window, each taken from its own block run at the same corner, and
-gives the read failure rate Phi(-mu_split / sigma_total). The amplifier's
-input-referred noise in sigma_total is integrated from a .noise analysis
-over the integration window, so it is an estimate. The model writes
-``doc/failrate.csv`` and the map ``doc/failrate.png``. The CSV holds one
-line per supply and temperature, with the columns in the table.
+The error model (``trasens/failrate.py``) predicts the mean bitline split
+at the wordline's fall as mu_split = S t_window, with S the split's mean
+rate over the window in a column block run and t_window the wordline's
+window in the timer's block run, each from half of VDD on the rise to
+half of VDD on the fall. Its spread is
+
+    sigma_total^2 = sigma_os^2 + (S_edge sigma_t)^2 + sigma_cell^2 + sigma_n^2
+
+with S_edge the slope just before the fall, and the failure rate per read
+is Phi(-mu_split / sigma_total). The sigmas come from shortened
+sensitivity runs that move the threshold alone, on the amplifier's own
+devices, the timer's and replica cells' devices and the read cell's access
+device and pull-down, so sigma_total reads below the sens bench's margin
+sigma (43.1 against 47.4 mV at tt in run K). sigma_n is the amplifier's
+input-referred noise from a .noise analysis at an operating point held by
+kit resistors, integrated over the time from SAE to the decision. ngspice
+has no periodic noise analysis, so sigma_n is an estimate.
+
+The model bench runs the blocks through the sign-off netlist at each
+corner, with one whole read for comparison. The table gives its figures
+in run K. The margin error is the difference between the model's mean
+split and the whole read's, which the specification bounds at 15%, and the
+failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
 
 .. list-table::
    :header-rows: 1
 
-   * - Column
-     - Unit
-     - Content
-   * - vdd_v
-     - V
-     - supply
-   * - temp_c
-     - C
-     - temperature
-   * - mu_split_mv
-     - mV
-     - predicted mean split at the wordline's fall
-   * - sigma_total_mv
-     - mV
-     - root-sum-square of offset, window, cell and noise sigmas
-   * - fail_per_read
-     -
-     - predicted failure rate per read
+   * - Corner
+     - Whole read split
+     - Model mu_split
+     - Margin error
+     - sigma_total
+     - sigma_n
+     - Failures per read
+   * - tt
+     - 650.8 mV
+     - 677.8 mV
+     - 4.1%
+     - 43.1 mV
+     - 0.30 mV
+     - 3.8e-56
+   * - ss_cold
+     - 578.6 mV
+     - 606.3 mV
+     - 4.8%
+     - 57.3 mV
+     - 0.25 mV
+     - 1.7e-26
+   * - ss_hot
+     - 523.3 mV
+     - 542.0 mV
+     - 3.6%
+     - 40.8 mV
+     - 0.41 mV
+     - 1.4e-40
+   * - ff_hot
+     - 662.9 mV
+     - 678.9 mV
+     - 2.4%
+     - 28.2 mV
+     - 0.39 mV
+     - 1.8e-128
+   * - sf_hot
+     - 483.6 mV
+     - 496.4 mV
+     - 2.7%
+     - 32.5 mV
+     - 0.44 mV
+     - 5.2e-53
+
+``make failrate`` runs the model bench on the tt process at 1.08, 1.20 and
+1.32 V and -40, 27 and 125 C, and writes ``doc/failrate.csv`` (one line a
+point) and the map below. The CSV and the map are from run M, ``make
+failrate`` on the same sources as run K. The worst point is 1.08 V and
+-40 C, with 7.9e-33 failures per read.
 
 .. figure:: failrate.png
    :width: 600
 
-   Predicted failure rate per read over supply and temperature.
-
-The model bench that compares the model's margin with the transistors'
-(row model_margin) has not run, and the model's figures will be added
-once it does.
+   Predicted failures per read over supply and temperature, tt process, run M.
 
 8. Drawn core
 =============
@@ -335,13 +421,13 @@ once it does.
 The precharge, column mux and sense amplifier of one column pair are drawn
 by ``make layout`` from the kit's PCells, two bitcell pitches wide, and
 judged alone in ``signoff/core.toml`` from their extracted netlists. In
-run H they pass DRC and LVS, their rows are met at every corner (section
+run K they pass DRC and LVS, their rows are met at every corner (section
 5), and both planted faults are caught. The input pair is a
 two-dimensional common centroid with a dummy at each end, the latch and
 reset pairs are mirrored, and DL and DLB run side by side between the same
 neighbours.
 
-The table gives the size of each drawn cell in run H.
+The table gives the size of each drawn cell in run K.
 
 .. list-table::
    :header-rows: 1

@@ -11,10 +11,11 @@ The sigmas come from shortened sensitivity runs, which move the threshold
   kit cells,
 - cell: the access device and pull-down on the falling bitline.
 
-At tt these gave sigma_os 4.41 mV, sigma_t 4.00 ps and sigma_cell 40.3 mV,
-against 4.76 mV, 7.05 ps and 43.2 mV from every parameter of every device
-in the sensitivity bench, so the model's sigma_total (41.3 mV) reads
-4.5 mV (10%) below the sensitivity bench's margin sigma (45.8 mV) there.
+At tt in run K these gave sigma_os 4.41 mV, sigma_t 3.75 ps and
+sigma_cell 42.2 mV, against 4.76 mV, 7.01 ps and 45.1 mV from every
+parameter of every device in the sensitivity bench, so the model's
+sigma_total (43.1 mV) reads 4.3 mV (9%) below the sensitivity bench's
+margin sigma (47.4 mV) there.
 """
 
 import os
