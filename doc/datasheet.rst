@@ -280,9 +280,9 @@ run are listed as not run, and stretch rows gate nothing. Note that
 clock_to_data and offset_sigma ask for the extracted core in the column,
 while their figures are still from the schematic (section 8).
 
-The figures come from run K, ``make check`` on the working tree that
-became the commit holding this datasheet, with 8 jobs and fixed mismatch
-seeds, 2026-12-25, 23:10 to 23:58 UTC. It ended SIGNOFF PASS for the drawn
+The figures come from run K, ``make check`` on the sources of commit
+d795a2a, with 8 jobs and fixed mismatch seeds, 2026-12-25, 23:10 to 23:58
+UTC. A clean-clone CI run of commit 9b73d77 (run L) gave the same figures. It ended SIGNOFF PASS for the drawn
 cells and SIGNOFF OPEN for the read path, with read energy and leakage
 unmet and on the pending list, and every planted fault caught.
 

@@ -95,11 +95,14 @@ Every figure of the read path below is from the schematic with estimated
 wire loads and the sequencer's routed netlist, except the error model's
 rows, which are from the model. The drawn cells are judged alone in
 `signoff/core.toml` (section 3.2), and no figure of the read path is from
-an extracted layout. The figures come from run K: `make check` in the
-working tree that became the commit holding this README, 2026-12-25,
-23:10 to 23:58 UTC, with 8 jobs and fixed mismatch seeds. It ended SIGNOFF
-PASS for the drawn cells and SIGNOFF OPEN for the read path, with every
-failing row on the pending list and all four planted faults caught. The
+an extracted layout. The figures come from run K: `make check` on the
+sources of commit d795a2a, 2026-12-25, 23:10 to 23:58 UTC, with 8 jobs and
+fixed mismatch seeds. It ended SIGNOFF PASS for the drawn cells and
+SIGNOFF OPEN for the read path, with every failing row on the pending list
+and all four planted faults caught. Commit 9b73d77 added these results,
+FLOW_HOME in `.ci/run` and six jobs for the drawn cells' check, and run L,
+`.ci/run` on a clean clone of it with an empty HOME (00:09 to 00:47 UTC),
+ended the same way with all 112 figures of run K unchanged, in 2271 s. The
 failure-rate map is from run M, `make failrate` on the same sources. The
 datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
@@ -171,7 +174,8 @@ run M for its first 20 minutes, so its times are longer than a run alone.
 | planted faults of the read path, run K | 285 s |
 | one corner of the sens bench at tt, alone | 546 s wall, with its cell and timer sessions beside the read and amplifier sessions |
 | one corner of the model bench at tt | about 150 s of one core |
-| `make check`, run K | 48 min, over the 30-minute aim (pending) |
+| `make check`, run K | 48 min |
+| `.ci/run`, run L, clean clone, empty HOME | 2271 s (flow, pytest and drawn cells 4 min, spec check of the read path 1890 s, its faults 304 s), over the 30-minute aim (pending) |
 
 ## 4. Yield by sensitivities
 
