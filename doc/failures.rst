@@ -55,7 +55,8 @@ and the delay cell goes; the enable has three drivers of at most seven loads
 and a NAND2_2 in front of them; every latch and register takes its clock
 from one buffer, where the clock is defined, so the tree is built behind it.
 A make flow run of the revision gave 0.994 ns at slow and 0.445 ns at fast,
-and the selects settle 4.5 ns ahead of the enable.
+and the selects settle 4.5 ns ahead of the enable. With the column
+latch of 1.5, run K gives 1.008 ns at slow.
 
 1.4 Floorplan too narrow for the power grid
 -------------------------------------------
@@ -63,6 +64,22 @@ and the selects settle 4.5 ns ahead of the enable.
 With fewer and smaller cells after 1.3, the flow's floorplan at 30% core
 utilisation was 52.9 um wide, and the kit's power grid stopped
 (PDN-0185): its TopMetal2 straps need 67.2 um. Fix: 15% utilisation.
+
+1.5 Column select after the wordline
+------------------------------------
+
+With the row selects latched and the delay cell gone (1.3), the column
+select was still a flip-flop loaded at the rising edge. A review of the
+revision, with OpenSTA on the routed netlist, put SEL0_N at 50% 1.02 ns
+after CLK at the slow corner, after the wordline had passed 10% of VDD
+(0.79 ns), so both column pairs sat on the data lines while the split
+developed. The delay cell had hidden this before. Fix: the column is
+latched in the low half too and held between reads, and the flow's
+constraints require the select lines to settle before the next rising
+edge. The same review found that the data check on the row selects paired
+edges of the wrong cycles (-5.5 ns of setup slack in the next make flow
+run) and never checked the enable's fall, so both margins are now read
+from arrival times (design review record, section 5).
 
 2. Bitcell and timer
 ====================

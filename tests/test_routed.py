@@ -14,6 +14,48 @@ from trasens import seqflow
 CASES = Path(__file__).parent / "cases" / "routed"
 CONVERTER = Path(__file__).parent.parent / "rtl" / "to_spice.py"
 
+# wire capacitance of the tiny netlist's three nets, written out by each test
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "tiny"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 A
+*2 Y
+*3 mid\\[0\\]
+
+*PORTS
+A I
+Y O
+
+*D_NET *1 0.0012
+*CONN
+*P *1 I
+*END
+
+*D_NET *2 0.0034
+*CONN
+*P *2 O
+*END
+
+*D_NET *3 0.0056
+*CONN
+*I u1:Y O
+*END
+"""
+
+
+def write_spef(tmp_path, text=SPEF):
+    path = tmp_path / "tiny.spef"
+    path.write_text(text)
+    return path
+
 
 def convert(tmp_path, spef):
     out = tmp_path / "tiny.spice"
@@ -28,7 +70,7 @@ def convert(tmp_path, spef):
 # --------------------------------------------------------------------------
 
 def test_each_net_gets_its_capacitance(tmp_path):
-    run, out = convert(tmp_path, CASES / "tiny.spef")
+    run, out = convert(tmp_path, write_spef(tmp_path))
     assert run.returncode == 0, run.stderr
     text = out.read_text()
     wires = {fields[1]: fields[3] for fields in (line.split() for line in text.splitlines())
@@ -40,7 +82,7 @@ def test_each_net_gets_its_capacitance(tmp_path):
 
 
 def test_filler_without_devices_left_out(tmp_path):
-    run, out = convert(tmp_path, CASES / "tiny.spef")
+    run, out = convert(tmp_path, write_spef(tmp_path))
     assert run.returncode == 0, run.stderr
     instances = [line for line in out.read_text().splitlines() if line.startswith("X")]
     assert len(instances) == 2
@@ -53,20 +95,13 @@ def test_missing_spef_fails(tmp_path):
     assert not out.exists()
 
 
-def test_garbled_spef_fails(tmp_path):
-    garbled = tmp_path / "garbled.spef"
-    garbled.write_text((CASES / "tiny.spef").read_text().replace("*D_NET *2 0.0034", "*D_NET *2 0.00x4"))
-    run, out = convert(tmp_path, garbled)
+@pytest.mark.parametrize("old, new, message", [("*D_NET *2 0.0034", "*D_NET *2 0.00x4", "not a number"),
+                                                ("*3 mid\\[0\\]", "*3 elsewhere", "elsewhere")])
+def test_garbled_or_foreign_spef_fails(tmp_path, old, new, message):
+    assert old in SPEF
+    run, out = convert(tmp_path, write_spef(tmp_path, SPEF.replace(old, new)))
     assert run.returncode != 0
-    assert "not a number" in run.stderr
-
-
-def test_unknown_spef_net_fails(tmp_path):
-    other = tmp_path / "other.spef"
-    other.write_text((CASES / "tiny.spef").read_text().replace("*3 mid\\[0\\]", "*3 elsewhere"))
-    run, out = convert(tmp_path, other)
-    assert run.returncode != 0
-    assert "elsewhere" in run.stderr
+    assert message in run.stderr
 
 
 # --------------------------------------------------------------------------

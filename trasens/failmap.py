@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from trasens.failrate import ModelError
+from trasens.failrate import ModelError, failures_per_read
 
 COLUMNS = ("vdd_v", "temp_c", "mu_split_mv", "sigma_total_mv", "fail_per_read")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -32,7 +32,7 @@ def read_point(log):
 def log10_failures(mu, sigma):
     """log10 Phi(-mu / sigma), by the tail's asymptotic series where erfc underflows."""
     ratio = mu / sigma
-    value = 0.5 * math.erfc(ratio / math.sqrt(2.0))
+    value = failures_per_read(mu, sigma)
     if value > 1e-300:
         return math.log10(value)
     return (-ratio ** 2 / 2 - math.log(ratio * math.sqrt(2 * math.pi)) + math.log1p(-1 / ratio ** 2)) / math.log(10)

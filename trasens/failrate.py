@@ -20,6 +20,8 @@ import math
 
 import numpy
 
+from trasens import estimator
+
 
 class ModelError(ValueError):
     """A block figure that is missing, not a number, or out of its range."""
@@ -50,10 +52,10 @@ def total_sigma(sigma_os, edge_slope, sigma_t, sigma_cell, sigma_n):
 
 
 def failures_per_read(mu, sigma):
-    """Phi(-mu / sigma), the chance that the spread outweighs the mean split."""
+    """Phi(-mu / sigma), the chance that the spread outweighs the mean split: the rate at Cpk = mu / (3 sigma)."""
     if sigma <= 0:
         raise ModelError("sigma_total must be positive")
-    return 0.5 * math.erfc(mu / sigma / math.sqrt(2.0))
+    return estimator.failure_rate(mu / (3.0 * sigma))
 
 
 def margin_error_pct(model_split, circuit_split):

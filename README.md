@@ -172,8 +172,8 @@ run M for its first 20 minutes, so its times are longer than a run alone.
 | drawn cells, run K, 2 jobs beside the flow (DRC, LVS, extraction, four rows, two faults) | about 3 min |
 | spec check of the read path, run K, 8 jobs | 1981 s |
 | planted faults of the read path, run K | 285 s |
-| one corner of the sens bench at tt, alone | 546 s wall, with its cell and timer sessions beside the read and amplifier sessions |
-| one corner of the model bench at tt | about 150 s of one core |
+| one corner of the sens bench at tt, `signoff sim` on commit db18c10 with about four ngspice runs on the cores | 546 s wall, with its cell and timer sessions beside the read and amplifier sessions |
+| one corner of the model bench at tt, run K | 178 to 301 s a corner on the loaded cores |
 | `make check`, run K | 48 min |
 | `.ci/run`, run L, clean clone, empty HOME | 2271 s (flow, pytest and drawn cells 4 min, spec check of the read path 1890 s, its faults 304 s), over the 30-minute aim (pending) |
 
