@@ -32,20 +32,25 @@ PARAMETERS = ("delvto",)
 NOISE_FLOOR_HZ = 1e5
 NOISE_CEILING_HZ = 1e11
 
+# The measured read's clock edge is at 20 ns. Its wordline has fallen by
+# 22 ns at ss_cold, so the run stops at 23 ns.
+READ_STOP_NS = 23.0
+
 
 # --------------------------------------------------------------------------
 # Whole read
 # --------------------------------------------------------------------------
 
 def whole_read(folder, vdd):
-    """Split and window of the sensitivity bench's measured read, whole circuit.
-
-    The read is the sensitivity bench's own (sens.read_path), and its
-    waveforms are read again for the window between half-VDD crossings.
-    """
-    sens.read_path(folder, vdd)
+    """Split and window of the second read of the sensitivity stimulus, whole circuit."""
+    vectors = "v(clk_in) v(xtop.wl0) v(xtop.xcore.xslice.bl0) v(xtop.xcore.xslice.blb0)"
+    session = Session(folder, "read", [f'.include "{BENCHES / "read_path.inc"}"', f'.include "{BENCHES / "sens_stimulus.inc"}"',
+                                       ".param pattern=0", f".tran 10p {READ_STOP_NS}n"])
+    session.add(f"save {vectors}", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata read.dat {vectors}")
+    session.run()
     data = read_wrdata(folder / "read.dat")
-    edges = crossings(vector(data, "time"), vector(data, "v(clk_in)"), vdd / 2, "rise")
+    time = vector(data, "time")
+    edges = crossings(time, vector(data, "v(clk_in)"), vdd / 2, "rise")
     if len(edges) < 2:
         raise WaveformError("fewer than two clock edges in the whole read")
     return window_figures(data, "v(xtop.wl0)", "v(xtop.xcore.xslice.bl0)", "v(xtop.xcore.xslice.blb0)", vdd, edges[1])
