@@ -6,7 +6,12 @@ Trasens column read, checkerboard and its inverse
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.option method=gear reltol=1e-4 klu
+* trtol=20, ngspice's allowance for its overestimate of the truncation
+* error (default 7): against the default, at every corner and pattern,
+* clock to data came out 7 to 17 ps later, the wordline-SAE skew up to 2.2 ps
+* and PRE_N's lead up to 4.8 ps shorter, every read right, in about 0.7 of
+* the run time.
+.option method=gear reltol=1e-4 klu trtol=20
 
 * blocks and read path
 .include cells.inc

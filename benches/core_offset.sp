@@ -47,102 +47,13 @@ XLS  SN  SO  VDD VSS sg13g2_inv_1
 XLR  RN  SOB VDD VSS sg13g2_inv_1
 
 * --------------------------------------------------------------------------
-* Search
+* Search, +-120 mV, each call read 3 ns into its run (2 ns after the
+* enable), at most 10 ps a time step
 * --------------------------------------------------------------------------
-* vos_mv is the input (DL minus DLB) at which the call turns to 1. Each step
-* alters the two sources and runs tran again without reset, so the whole
-* search sees one mismatch draw.
 
-.control
-set num_threads=1
-save v(so) v(sob)
-
-set low = -0.12
-set high = 0.12
-set step = 0
-set fail = 0
-
-while $step < 14
-  if $step = 0
-    set input = $low
-  end
-  if $step = 1
-    set input = $high
-  end
-  if $step > 1
-    let middle = ($low + $high) / 2
-    set input = "$&middle"
-  end
-  let level = vsupply - abs($input)
-  if $input > 0
-    alter vbl  dc = $&vsupply
-    alter vblb dc = $&level
-  else
-    alter vbl  dc = $&level
-    alter vblb dc = $&vsupply
-  end
-
-  set call = 0
-  destroy all
-  tran 10p 3n
-  if time[length(time) - 1] < 2.99e-9
-    echo "error: transient failed at step $step, input $input V"
-    set fail = 1
-    break
-  end
-  let swing = (v(so)[length(time) - 1] - v(sob)[length(time) - 1]) / vsupply
-  if swing > 0.5
-    set call = 1
-  end
-  if swing < -0.5
-    set call = -1
-  end
-
-  * still balanced 2 ns after SAE, so this input is the trip point
-  if $call = 0
-    if $step < 2
-      echo "error: no decision at the search limit, input $input V"
-      set fail = 1
-      break
-    end
-    set low = $input
-    set high = $input
-    break
-  end
-  if $step = 0
-    if $call > 0
-      echo "error: offset below -120 mV"
-      set fail = 1
-      break
-    end
-  end
-  if $step = 1
-    if $call < 0
-      echo "error: offset above 120 mV"
-      set fail = 1
-      break
-    end
-  end
-  if $step > 1
-    if $call > 0
-      set high = $input
-    else
-      set low = $input
-    end
-  end
-
-  let width = $high - $low
-  if width < 0.1e-3
-    break
-  end
-  let next = $step + 1
-  set step = "$&next"
-end
-
-if $fail = 0
-  let vos = 1e3 * ($low + $high) / 2
-  echo "vos_mv = $&vos"
-end
-.endc
+.csparam search_v=0.12
+.csparam call_s=3n
+.csparam max_step_s=10p
+.include offset_search.inc
 
 .end

@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_offset_search.py  the offset bench's search on ideal comparators
+# test_offset_search.py  the offset search on ideal comparators
 # ==========================================================================
 
 import re
@@ -7,13 +7,13 @@ from pathlib import Path
 
 import pytest
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "offset.sp"
+SEARCH = Path(__file__).resolve().parent.parent / "benches" / "offset_search.inc"
 
 
 def search_block():
-    text = DECK.read_text()
+    text = SEARCH.read_text()
     match = re.search(r"(?ms)^\.control\b.*?^\.endc\b", text)
-    assert match, "the offset bench has no control block"
+    assert match, "the offset search has no control block"
     return match[0]
 
 
@@ -29,6 +29,9 @@ RBL  bls  dl  1k
 RBLB blbs dlb 1k
 CDL  dl  0 10f
 CDLB dlb 0 10f
+.csparam search_v=0.04
+.csparam call_s=4n
+.csparam max_step_s=30p
 BSO  so  0 v = {swing} * (v(dl) - v(dlb) > {offset} ? 1 : 0)
 BSOB sob 0 v = {swing} * (v(dl) - v(dlb) > {offset} ? 0 : 1)
 {search_block()}
@@ -36,16 +39,20 @@ BSOB sob 0 v = {swing} * (v(dl) - v(dlb) > {offset} ? 0 : 1)
 """
 
 
-@pytest.mark.parametrize("offset_mv", [3.21, -7.5, 0.0, 31.0, -31.0])
-def test_search_finds_known_offset(ngspice, offset_mv):
+@pytest.mark.parametrize("offset_mv, runs", [(3.21, 10), (-7.5, 10), (0.0, 10), (31.0, 10), (-31.0, 10),
+                                              (39.97, 11), (-39.97, 11)])
+def test_search_finds_known_offset(ngspice, offset_mv, runs):
+    """Ten halvings, and a limit run only where the search ends against it."""
     code, output = ngspice(comparator(offset_mv * 1e-3))
     assert code == 0, output[-2000:]
     found = re.findall(r"vos_mv = (\S+)", output)
     assert len(found) == 1, output[-2000:]
     assert float(found[0]) == pytest.approx(offset_mv, abs=0.1)
+    assert f"the search took {runs} transients" in output
 
 
-@pytest.mark.parametrize("offset_mv, says", [(55.0, "above 40 mV"), (-55.0, "below -40 mV")])
+@pytest.mark.parametrize("offset_mv, says", [(55.0, "above the search limit, 0.04 V"),
+                                             (-55.0, "below the search limit, -0.04 V")])
 def test_offset_out_of_range_gives_no_figure(ngspice, offset_mv, says):
     _, output = ngspice(comparator(offset_mv * 1e-3))
     assert says in output
@@ -53,6 +60,7 @@ def test_offset_out_of_range_gives_no_figure(ngspice, offset_mv, says):
 
 
 def test_undecided_amplifier_gives_no_figure(ngspice):
+    """The first midpoint is undecided too, and the limits show that the amplifier never decides."""
     _, output = ngspice(comparator(0.0, decided=False))
     assert "error: no decision" in output
     assert "vos_mv =" not in output

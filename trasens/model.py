@@ -21,6 +21,7 @@ margin sigma (47.4 mV) there.
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from trasens import estimator, failrate, netlist, sens
@@ -78,6 +79,14 @@ def column_nominal(folder, vdd):
     session.add(f"save {vectors}", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata column.dat {vectors}")
     session.run()
     return window_figures(read_wrdata(folder / "column.dat"), "v(wl0)", "v(xcore.xslice.bl0)", "v(xcore.xslice.blb0)", vdd, 0.0)
+
+
+def column_and_cell(folder, circuits, constants, vdd):
+    """The column block's nominal read, then the cell session on the falling bitline's side."""
+    column = column_nominal(folder, vdd)
+    falling = "blb" if column["split_v"] > 0 else "bl"
+    cell_terms, _ = sens.cell_block(folder, circuits, constants, vdd, PARAMETERS, read_side(circuits, falling))
+    return column, cell_terms
 
 
 def read_side(circuits, falling):
@@ -151,22 +160,25 @@ def main():
     constants = netlist.mismatch_constants(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"))
 
     sens.write_tail(folder, circuits)
-    read = whole_read(folder, vdd)
 
-    # column block
-    column = column_nominal(folder, vdd)
-    falling = "blb" if column["split_v"] > 0 else "bl"
-    cell_terms, _ = sens.cell_block(folder, circuits, constants, vdd, PARAMETERS, read_side(circuits, falling))
-
-    # timer block, without the sequencer's kit cells
-    timer_terms, timer_window, _ = sens.timer_block(folder, circuits, constants, vdd, PARAMETERS,
-                                                    lambda path, device: path.startswith(("xtim", "xrep")))
-
-    # amplifier block, without the output latch
-    amp_terms, amp_nominal = sens.amp_block(folder, circuits, constants, vdd, read["split_v"], PARAMETERS, ("sense_amp",),
-                                            delay=False)
-    integration = amp_nominal["fixed_after_sae_s"]
-    sigma_n, noise_di = amplifier_noise(folder, integration, vdd)
+    # Three chains of sessions side by side, each ngspice on one thread: the
+    # whole read, then the amplifier and its noise; the column block's
+    # nominal read, then the cell session; the timer session. Each session is
+    # its own deck, so the figures are those of the sessions run one after
+    # another.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        cell = pool.submit(column_and_cell, folder, circuits, constants, vdd)
+        # timer block, without the sequencer's kit cells
+        timer = pool.submit(sens.timer_block, folder, circuits, constants, vdd, PARAMETERS,
+                            lambda path, device: path.startswith(("xtim", "xrep")))
+        read = whole_read(folder, vdd)
+        # amplifier block, without the output latch
+        amp_terms, amp_nominal = sens.amp_block(folder, circuits, constants, vdd, read["split_v"], PARAMETERS, ("sense_amp",),
+                                                delay=False)
+        integration = amp_nominal["fixed_after_sae_s"]
+        sigma_n, noise_di = amplifier_noise(folder, integration, vdd)
+        column, cell_terms = cell.result()
+        timer_terms, timer_window, _ = timer.result()
 
     terms = cell_terms + timer_terms + amp_terms
     figures = {

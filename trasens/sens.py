@@ -527,8 +527,12 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
     devices = [found for block in blocks for found in instance_devices(circuits, block, instances[block])]
     table = perturbations(devices, constants, STEP["amp"], parameters)
     delay_table = perturbations(devices, constants, STEP["amp_delay"], parameters) if delay else []
+    # The offset runs and the delay runs are two sessions side by side, each
+    # ngspice on one thread, and each starts from its own nominal run.
     session = Session(folder, "amp", circuit)
     session.add("save v(so) v(sob) v(sae) v(dout)", *early)
+    delay_session = Session(folder, "amp_delay", circuit)
+    delay_session.add("save v(so) v(sob) v(sae) v(dout)", *early)
 
     # each run stops soon after what it measures
     until = fixed + 50e-12
@@ -550,11 +554,16 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
 
     offset_run(session, "nominal", 0.0)
     offset_run(session, "probe", probe)
-    if delay:
-        delay_run(session, "nominal")
     alter_loop(session, table, lambda run, label: offset_run(run, label, 0.0))
-    alter_loop(session, delay_table, delay_run)
-    results = session.run()
+    if delay:
+        delay_run(delay_session, "nominal")
+        alter_loop(delay_session, delay_table, delay_run)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            delays = pool.submit(delay_session.run)
+            results = session.run()
+            results |= delays.result()
+    else:
+        results = session.run()
     for key in ("q:nominal", "q:probe") + (("delay:nominal",) if delay else ()):
         if key not in results:
             raise SensError(f"the amplifier session gave no {key}")
