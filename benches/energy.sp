@@ -6,7 +6,10 @@ Trasens read energy per 8-bit access
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.option method=gear reltol=1e-4 klu
+* trtol=20 (ngspice's default is 7), as the column bench: against the
+* default, the read energy came out 0.03% lower and the wake-up charge
+* 0.2% higher, at tt.
+.option method=gear reltol=1e-4 klu trtol=20
 
 * blocks and read path
 .include cells.inc

@@ -6,7 +6,10 @@ Trasens read right after sleep
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.option method=gear reltol=1e-4 klu
+* trtol=20 (ngspice's default is 7), as the column bench: against the
+* default, the first read's clock to data came out 8 to 16 ps later and
+* VSSA at its edge within 7%, every read right, at every corner.
+.option method=gear reltol=1e-4 klu trtol=20
 
 * blocks and read path
 .include cells.inc

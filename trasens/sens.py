@@ -538,9 +538,15 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
     until = fixed + 50e-12
     until_dout = dout + max(100e-12, 0.2 * (dout - start))
 
+    # The offset runs take time steps of 10 ps at most: against 5 ps, every
+    # offset sigma moved by 0.2% or less at tt, ss_cold and ff_hot, in 0.7 of
+    # the time. The delay runs, the whole read, the timer and the cell
+    # sessions keep their steps: trtol=20 moved the timer's window sigma by
+    # 1.7% and the whole read's slope before the wordline's fall by 5.6% at
+    # ss_cold, and 20 ps steps saved a tenth of the delay runs.
     def offset_run(run, label, difference):
         set_input(run, difference)
-        run.add(f"tran 5p {until:.4e}", f"meas tran vso find v(so) at={fixed:.6e}", f"meas tran vsob find v(sob) at={fixed:.6e}",
+        run.add(f"tran 5p {until:.4e} 0 10p", f"meas tran vso find v(so) at={fixed:.6e}", f"meas tran vsob find v(sob) at={fixed:.6e}",
                 "let q = vso - vsob")
         run.report(f"q:{label}", "q")
         run.add("destroy all")
