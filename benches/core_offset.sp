@@ -47,13 +47,14 @@ XLS  SN  SO  VDD VSS sg13g2_inv_1
 XLR  RN  SOB VDD VSS sg13g2_inv_1
 
 * --------------------------------------------------------------------------
-* Search, +-120 mV, each call read 3 ns into its run (2 ns after the
-* enable), at most 10 ps a time step
+* Search, +-120 mV down to 0.06 mV, each call read 3 ns into its run (2 ns
+* after the enable), at most 10 ps a time step
 * --------------------------------------------------------------------------
 
 .csparam search_v=0.12
 .csparam call_s=3n
 .csparam max_step_s=10p
+.csparam step_v=0.1m
 .include offset_search.inc
 
 .end

@@ -8,13 +8,14 @@
 *   search_v   the search limit, V: the offset must lie within +-search_v
 *   call_s     the transient's length, s; the call is read at its end
 *   max_step_s the transient's largest time step, s
+*   step_v     the search ends once its interval is narrower than this, V
 *
 * vos_mv is the input (DL minus DLB) at which the call turns to 1, so a
 * positive offset needs DL above DLB to read a 1. Every step alters the two
 * sources and runs tran again, without reset, so that the whole search sees
 * one mismatch draw.
 *
-* The search halves the interval from -search_v to +search_v down to 0.1 mV.
+* The search halves the interval from -search_v to +search_v to below step_v.
 * Each midpoint's call moves one end of the interval, so an end that has
 * moved was set by a run of its own. A limit is run only when the search
 * ends with that end never moved: it must give its own call, or the offset
@@ -104,7 +105,7 @@ while $phase < 3
         set low_run = 1
       end
       let width = $high - $low
-      if width < 0.1e-3
+      if width < step_v
         set checked = 1
       end
     end

@@ -32,6 +32,7 @@ CDLB dlb 0 10f
 .csparam search_v=0.04
 .csparam call_s=4n
 .csparam max_step_s=30p
+.csparam step_v=0.2m
 BSO  so  0 v = {swing} * (v(dl) - v(dlb) > {offset} ? 1 : 0)
 BSOB sob 0 v = {swing} * (v(dl) - v(dlb) > {offset} ? 0 : 1)
 {search_block()}
@@ -39,10 +40,10 @@ BSOB sob 0 v = {swing} * (v(dl) - v(dlb) > {offset} ? 0 : 1)
 """
 
 
-@pytest.mark.parametrize("offset_mv, runs", [(3.21, 10), (-7.5, 10), (0.0, 10), (31.0, 10), (-31.0, 10),
-                                              (39.97, 11), (-39.97, 11)])
+@pytest.mark.parametrize("offset_mv, runs", [(3.21, 9), (-7.5, 9), (0.0, 9), (31.0, 9), (-31.0, 9),
+                                              (39.93, 10), (-39.93, 10)])
 def test_search_finds_known_offset(ngspice, offset_mv, runs):
-    """Ten halvings, and a limit run only where the search ends against it."""
+    """Nine halvings to 0.16 mV, and a limit run only where the search ends against it."""
     code, output = ngspice(comparator(offset_mv * 1e-3))
     assert code == 0, output[-2000:]
     found = re.findall(r"vos_mv = (\S+)", output)

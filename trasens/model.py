@@ -89,6 +89,18 @@ def column_and_cell(folder, circuits, constants, vdd):
     return column, cell_terms
 
 
+def amplifier_and_noise(folder, circuits, constants, vdd):
+    """The amplifier's offset session without the output latch, then its noise over the integration window.
+
+    Without the delay runs, the amplifier block takes no split from the
+    whole read.
+    """
+    amp_terms, amp_nominal = sens.amp_block(folder, circuits, constants, vdd, None, PARAMETERS, ("sense_amp",), delay=False)
+    integration = amp_nominal["fixed_after_sae_s"]
+    sigma_n, noise_di = amplifier_noise(folder, integration, vdd)
+    return amp_terms, integration, sigma_n, noise_di
+
+
 def read_side(circuits, falling):
     """Keep-filter for the bitcell's access device on the falling bitline and the pull-down in series with it."""
     cell = netlist.subcircuit(circuits, "bitcell")
@@ -161,24 +173,21 @@ def main():
 
     sens.write_tail(folder, circuits)
 
-    # Three chains of sessions side by side, each ngspice on one thread: the
-    # whole read, then the amplifier and its noise; the column block's
-    # nominal read, then the cell session; the timer session. Each session is
-    # its own deck, so the figures are those of the sessions run one after
+    # Four chains of sessions side by side, each ngspice on one thread: the
+    # whole read; the amplifier, then its noise; the column block's nominal
+    # read, then the cell session; the timer session. Each session is its
+    # own deck, so the figures are those of the sessions run one after
     # another.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         cell = pool.submit(column_and_cell, folder, circuits, constants, vdd)
         # timer block, without the sequencer's kit cells
         timer = pool.submit(sens.timer_block, folder, circuits, constants, vdd, PARAMETERS,
                             lambda path, device: path.startswith(("xtim", "xrep")))
+        amplifier = pool.submit(amplifier_and_noise, folder, circuits, constants, vdd)
         read = whole_read(folder, vdd)
-        # amplifier block, without the output latch
-        amp_terms, amp_nominal = sens.amp_block(folder, circuits, constants, vdd, read["split_v"], PARAMETERS, ("sense_amp",),
-                                                delay=False)
-        integration = amp_nominal["fixed_after_sae_s"]
-        sigma_n, noise_di = amplifier_noise(folder, integration, vdd)
         column, cell_terms = cell.result()
         timer_terms, timer_window, _ = timer.result()
+        amp_terms, integration, sigma_n, noise_di = amplifier.result()
 
     terms = cell_terms + timer_terms + amp_terms
     figures = {

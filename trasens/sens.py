@@ -487,6 +487,8 @@ def first_stage_gain(plus, minus, vdd):
 def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=("sense_amp", "outlatch"), delay=True):
     """Input-referred offset and SAE to DOUT delay against the amplifier's and latch's devices.
 
+    split is the input of the delay runs, and is not used without them.
+
     The offset is read from SO minus SOB at a fixed time early in
     regeneration, so the second stage's devices count, and is referred to
     the input by the same quantity's gain from the input.
@@ -504,10 +506,14 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
     # and left SO at SAE unchanged at tt, and saves a fifth of the run time.
     early = [f"alter @vpre[pwl] = [ 0 0 0.05n 0 0.15n {vdd:.4f} ]", f"alter @ven[pwl] = [ 0 0 0.3n 0 0.4n {vdd:.4f} ]"]
 
-    # fixed time, first stage's gain and DOUT's time, nominal
+    # fixed time, and with the delay runs the first stage's gain and DOUT's
+    # time, nominal
     first = Session(folder, "amp_gain", circuit)
     first.add(f"save {vectors}", *early)
-    for label, difference in (("zero", 0.0), ("probe", probe), ("plus", GAIN_INPUT), ("minus", -GAIN_INPUT), ("read", split)):
+    inputs = (("zero", 0.0), ("probe", probe))
+    if delay:
+        inputs += (("plus", GAIN_INPUT), ("minus", -GAIN_INPUT), ("read", split))
+    for label, difference in inputs:
         set_input(first, difference)
         first.add("tran 5p 4n", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                   f"wrdata amp_{label}.dat {vectors}", "destroy all")
@@ -517,11 +523,12 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
     change = (vector(moved, "v(so)") - vector(moved, "v(sob)")) - (vector(zero, "v(so)") - vector(zero, "v(sob)"))
     start = first_crossing(time, vector(zero, "v(sae)"), vdd / 2, "rise")
     fixed = first_crossing(time, abs(change), 0.02 * vdd, "rise", start)
-    gain_first = first_stage_gain(read_wrdata(folder / "amp_plus.dat"), read_wrdata(folder / "amp_minus.dat"), vdd)
-    read = read_wrdata(folder / "amp_read.dat")
-    read_time = vector(read, "time")
-    dout = first_crossing(read_time, vector(read, "v(dout)"), vdd / 2, "rise",
-                          first_crossing(read_time, vector(read, "v(sae)"), vdd / 2, "rise"))
+    if delay:
+        gain_first = first_stage_gain(read_wrdata(folder / "amp_plus.dat"), read_wrdata(folder / "amp_minus.dat"), vdd)
+        read = read_wrdata(folder / "amp_read.dat")
+        read_time = vector(read, "time")
+        dout = first_crossing(read_time, vector(read, "v(dout)"), vdd / 2, "rise",
+                              first_crossing(read_time, vector(read, "v(sae)"), vdd / 2, "rise"))
 
     instances = {"sense_amp": "xsa", "outlatch": "xol"}
     devices = [found for block in blocks for found in instance_devices(circuits, block, instances[block])]
@@ -536,7 +543,6 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
 
     # each run stops soon after what it measures
     until = fixed + 50e-12
-    until_dout = dout + max(100e-12, 0.2 * (dout - start))
 
     # The offset runs take time steps of 10 ps at most: against 5 ps, every
     # offset sigma moved by 0.2% or less at tt, ss_cold and ff_hot, in 0.7 of
@@ -552,6 +558,7 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
         run.add("destroy all")
 
     def delay_run(run, label):
+        until_dout = dout + max(100e-12, 0.2 * (dout - start))
         set_input(run, split)
         run.add(f"tran 10p {until_dout:.4e}",
                 f"meas tran tdout trig v(sae) val={vdd / 2:.4f} rise=1 targ v(dout) val={vdd / 2:.4f} rise=1")
@@ -578,10 +585,10 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
         raise SensError("the amplifier shows no gain at the fixed time")
     # An input offset that raises SO acts like a positive input; the offset is its negative.
     offset = sensitivities("q", "offset", results["q:nominal"], results, table, scale=-1.0 / gain)
-    nominal = {"offset_mean_v": -results["q:nominal"] / gain, "fixed_after_sae_s": fixed - start, "stage1_gain": gain_first}
+    nominal = {"offset_mean_v": -results["q:nominal"] / gain, "fixed_after_sae_s": fixed - start}
     if not delay:
         return offset, nominal
-    nominal["amp_delay_s"] = results["delay:nominal"]
+    nominal |= {"stage1_gain": gain_first, "amp_delay_s": results["delay:nominal"]}
     return offset + sensitivities("delay", "amp_delay", results["delay:nominal"], results, delay_table), nominal
 
 
