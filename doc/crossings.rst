@@ -176,3 +176,50 @@ and PRE_N was high before any wordline rose.
      - 1.35 ns
      - -24 ps
      - 152 ps
+
+5. Column at trtol 20
+=====================
+
+For CI time, the column bench then took trtol=20 (ngspice's default is 7),
+and the offset search held its time step to 30 ps and stopped below
+0.16 mV (README, section 3.3). ``make crossings`` ran again in the run
+named W, 2026-12-26, 06:10 to 06:18 UTC, on the sources of commit 620ca87.
+Against the table of run N (to 0.01 ns), clock to data came out up to
+0.01 ns later and PRE_N's lead 1 to 5 ps shorter. Every read was correct,
+no cell flipped during the column run or asleep, and the offset bench
+without mismatch gave 0.08 mV or less. The table gives the column's
+figures of run W.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read errors
+     - Clock to data
+     - WL fall after SAE
+     - PRE_N before the first wordline
+   * - fs_cold
+     - 0
+     - 2.41 ns
+     - -57 ps
+     - 291 ps
+   * - ff_cold
+     - 0
+     - 1.34 ns
+     - -23 ps
+     - 150 ps
+   * - ff_low_hot
+     - 0
+     - 2.16 ns
+     - -32 ps
+     - 235 ps
+   * - ss_bcs
+     - 0
+     - 3.12 ns
+     - -59 ps
+     - 362 ps
+   * - ff_wcs
+     - 0
+     - 1.36 ns
+     - -24 ps
+     - 149 ps

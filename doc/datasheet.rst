@@ -193,14 +193,14 @@ ns after the falling edge. The row and column latches are open while CLK
 is low, so an address that arrives there is carried through the latch
 (time borrowing), and the setup slack reads 0 at the latch inputs. The
 margin that the borrowing leaves is checked where the selects meet the
-enable. The table gives the flow's figures from run K.
+enable. The table gives the flow's figures from run U.
 
 .. list-table::
    :header-rows: 1
    :widths: 45 25 30
 
    * - Figure, routed sequencer
-     - Run K
+     - Run U
      - Row
    * - CLK to any wordline, worst corner
      - 1.008 ns (0.44 ns at fast)
@@ -261,7 +261,7 @@ wordline, wordline to SAE) is in the sens bench's table of section 6.
 .. figure:: tcq_corners.png
    :width: 600
 
-   Clock to data at each corner, worst of 32 reads, run K (schematic, routed sequencer).
+   Clock to data at each corner, worst of 32 reads, run U (schematic, routed sequencer).
 
 5. Specification rows
 =====================
@@ -280,11 +280,11 @@ run are listed as not run, and stretch rows gate nothing. Note that
 clock_to_data and offset_sigma ask for the extracted core in the column,
 while their figures are still from the schematic (section 8).
 
-The figures come from run K, ``make check`` on the sources of commit
-d795a2a, with 8 jobs and fixed mismatch seeds, 2026-12-25, 23:10 to 23:58
-UTC. A clean-clone CI run of commit 9b73d77 (run L) gave the same figures. It ended SIGNOFF PASS for the drawn
-cells and SIGNOFF OPEN for the read path, with read energy and leakage
-unmet and on the pending list, and every planted fault caught.
+The figures come from run U, ``.ci/run`` on a clean clone of commit
+620ca87 with an empty HOME, with 8 jobs and fixed mismatch seeds,
+2026-12-26, 05:42 to 06:08 UTC. It ended SIGNOFF PASS for the drawn cells
+and SIGNOFF OPEN for the read path, with read energy and leakage unmet and
+on the pending list, and every planted fault caught.
 
 .. include:: datasheet_results.rst
 
@@ -295,7 +295,7 @@ propagates from its sensitivities.
 .. figure:: offset_samples.png
    :width: 600
 
-   Amplifier offset at each corner, run K (schematic).
+   Amplifier offset at each corner, run U (schematic).
 
 6. Yield estimate
 =================
@@ -347,14 +347,14 @@ is Phi(-mu_split / sigma_total). The sigmas come from shortened
 sensitivity runs that move the threshold alone, on the amplifier's own
 devices, the timer's and replica cells' devices and the read cell's access
 device and pull-down, so sigma_total reads below the sens bench's margin
-sigma (43.1 against 47.4 mV at tt in run K). sigma_n is the amplifier's
+sigma (43.1 against 47.4 mV at tt in run U). sigma_n is the amplifier's
 input-referred noise from a .noise analysis at an operating point held by
 kit resistors, integrated over the time from SAE to the decision. ngspice
 has no periodic noise analysis, so sigma_n is an estimate.
 
 The model bench runs the blocks through the sign-off netlist at each
 corner, with one whole read for comparison. The table gives its figures
-in run K. The margin error is the difference between the model's mean
+in run U. The margin error is the difference between the model's mean
 split and the whole read's, which the specification bounds at 15%, and the
 failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
 
@@ -395,7 +395,7 @@ failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
      - 2.4%
      - 28.2 mV
      - 0.39 mV
-     - 1.8e-128
+     - 1.9e-128
    * - sf_hot
      - 483.6 mV
      - 496.4 mV
@@ -406,14 +406,14 @@ failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
 
 ``make failrate`` runs the model bench on the tt process at 1.08, 1.20 and
 1.32 V and -40, 27 and 125 C, and writes ``doc/failrate.csv`` (one line a
-point) and the map below. The CSV and the map are from run M, ``make
-failrate`` on the same sources as run K. The worst point is 1.08 V and
+point) and the map below. The CSV and the map are from run V, ``make
+failrate`` on the same sources as run U. The worst point is 1.08 V and
 -40 C, with 7.9e-33 failures per read.
 
 .. figure:: failrate.png
    :width: 600
 
-   Predicted failures per read over supply and temperature, tt process, run M.
+   Predicted failures per read over supply and temperature, tt process, run V.
 
 8. Drawn core
 =============
@@ -421,13 +421,13 @@ failrate`` on the same sources as run K. The worst point is 1.08 V and
 The precharge, column mux and sense amplifier of one column pair are drawn
 by ``make layout`` from the kit's PCells, two bitcell pitches wide, and
 judged alone in ``signoff/core.toml`` from their extracted netlists. In
-run K they pass DRC and LVS, their rows are met at every corner (section
+run U they pass DRC and LVS, their rows are met at every corner (section
 5), and both planted faults are caught. The input pair is a
 two-dimensional common centroid with a dummy at each end, the latch and
 reset pairs are mirrored, and DL and DLB run side by side between the same
 neighbours.
 
-The table gives the size of each drawn cell in run K.
+The table gives the size of each drawn cell in run U.
 
 .. list-table::
    :header-rows: 1

@@ -233,8 +233,11 @@ schematic.
      - CI near its 30-minute aim.
      - medium
      - Old block benches merged or removed, wall time printed by
-       ``.ci/run``.
-     - README, run times of runs E and G; still over the aim (pending).
+       ``.ci/run``; later the offset search, the whole-read decks' time
+       steps and the sens and model benches' sessions made cheaper (README,
+       section 3.3).
+     - README, run times of runs E and G, then over the aim; 1573 s in run
+       U, ``.ci/run`` on a clean clone of commit 620ca87.
    * - T8
      - Data lines left floating at SAE starve the first stage.
      - high

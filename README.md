@@ -95,43 +95,43 @@ Every figure of the read path below is from the schematic with estimated
 wire loads and the sequencer's routed netlist, except the error model's
 rows, which are from the model. The drawn cells are judged alone in
 `signoff/core.toml` (section 3.2), and no figure of the read path is from
-an extracted layout. The figures come from run K: `make check` on the
-sources of commit d795a2a, 2026-12-25, 23:10 to 23:58 UTC, with 8 jobs and
-fixed mismatch seeds. It ended SIGNOFF PASS for the drawn cells and
-SIGNOFF OPEN for the read path, with every failing row on the pending list
-and all four planted faults caught. Commit 9b73d77 added these results,
-FLOW_HOME in `.ci/run` and six jobs for the drawn cells' check, and run L,
-`.ci/run` on a clean clone of it with an empty HOME (00:09 to 00:47 UTC),
-ended the same way with all 112 figures of run K unchanged, in 2271 s. The
-failure-rate map is from run M, `make failrate` on the same sources. The
-datasheet (`doc/datasheet.rst`) gives every row at every corner.
+an extracted layout. The figures come from run U: `.ci/run` on a clean
+clone of commit 620ca87 with an empty HOME, 2026-12-26, 05:42 to 06:08 UTC,
+with 8 jobs and fixed mismatch seeds. It ended SIGNOFF PASS for the drawn
+cells and SIGNOFF OPEN for the read path, with every failing row on the
+pending list and all four planted faults caught, in 1573 s. Commit 620ca87
+and the two before it made the benches cheaper for CI time (section 3.3),
+which moved some figures by a few picoseconds or tenths of a percent
+against the earlier runs. The failure-rate map is from run V, `make
+failrate` on the same sources. The datasheet (`doc/datasheet.rst`) gives
+every row at every corner.
 
 ### 3.1 Rows of the specification
 
 The table gives each row of the specification and the project's own rows,
 with the worst corner first.
 
-| row | limit | figure (run K) | status |
+| row | limit | figure (run U) | status |
 |---|---|---|---|
 | read_typical: bits read wrong, both patterns, tt | 0 | 0 | met |
 | read_every_corner: bits read wrong, both patterns | 0 at every corner | 0 at all five corners | met |
-| clock_to_data: clock to valid data, worst read | 3.5 ns | 3.16 ns at ss_hot (tt 1.98, ss_cold 3.00, ff_hot 1.60, sf_hot 2.60) | met on the schematic; the row asks for the extracted core in the column, which is not assembled yet |
-| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 6.87 mV at ff_hot (tt 4.69, ss_cold 3.81, ss_hot 4.46, sf_hot 4.58) | met on the schematic; the drawn amplifier alone, extracted, gives 7.42 mV at ff_hot (`signoff/core.toml`) |
+| clock_to_data: clock to valid data, worst read | 3.5 ns | 3.18 ns at ss_hot (tt 1.99, ss_cold 3.01, ff_hot 1.61, sf_hot 2.62) | met on the schematic; the row asks for the extracted core in the column, which is not assembled yet |
+| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 6.91 mV at ff_hot (tt 4.72, ss_cold 3.82, ss_hot 4.49, sf_hot 4.60) | met on the schematic; the drawn amplifier alone, extracted, gives 7.42 mV at ff_hot (`signoff/core.toml`) |
 | margin_cpk: sensing-margin Cpk | 1.5 at every corner | 3.20 at ss_cold (tt 4.58, ss_hot 3.98, ff_hot 6.57, sf_hot 4.55) | met |
 | model_margin: model margin against transistors | 15% | 4.8% at ss_cold (tt 4.1, ss_hot 3.6, ff_hot 2.4, sf_hot 2.7) | met (model) |
-| read_energy: energy per 8-bit read, tt | 2.5 pJ | 4.50 pJ (sequencer 0.92, timer 0.70, eight slices 2.89) | **unmet** (attempt 2 of 3) |
+| read_energy: energy per 8-bit read, tt | 2.5 pJ | 4.50 pJ (sequencer 0.92, timer 0.70, eight slices 2.88) | **unmet** (attempt 2 of 3) |
 | leakage: one column with periphery, ff_hot, asleep | 40 nA | 109 nA, VSSA at 262 mV | **unmet** (attempt 2 of 3) |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | met |
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | 0 ns (borrowed at the latches), 4.61 ns, 0 | met |
 | clk_wl_ns (project): CLK to any wordline, routed | 1.35 ns | 1.008 ns at slow | met |
 | enable_after_rows_ps, rows_after_enable_ps (project): row selects against the enable's rise and fall | 0 ps, 0 ps | 4551 ps, 5.7 ps at fast | met |
-| precharge_off_before_wordline (project): PRE_N at 90% before any wordline at 10% | 0 ps at every corner | 167 ps at ff_hot (tt 224, ss_cold 382, ss_hot 367, sf_hot 301) | met |
+| precharge_off_before_wordline (project): PRE_N at 90% before any wordline at 10% | 0 ps at every corner | 164 ps at ff_hot (tt 221, ss_cold 378, ss_hot 363, sf_hot 297) | met |
 | fail_per_read (project): error model's failures per read | 3.40e-6 at every corner | 1.7e-26 at ss_cold | met (model) |
-| wordline_sae_skew (project): wordline below 10% against SAE at VDD/2 | 100 ps at every corner | 65 ps at ss_cold, wordline first (tt 39, ss_hot 62, ff_hot 23, sf_hot 37) | met |
-| offset_sees_stage2 (project): second stage's share of the propagated offset | 0.1 mV at every corner | 1.69 mV at ss_cold (tt 3.37, ss_hot 3.31, ff_hot 8.03, sf_hot 3.63) | met |
+| wordline_sae_skew (project): wordline below 10% against SAE at VDD/2 | 100 ps at every corner | 64 ps at ss_cold, wordline first (tt 39, ss_hot 60, ff_hot 22, sf_hot 35) | met |
+| offset_sees_stage2 (project): second stage's share of the propagated offset | 0.1 mV at every corner | 1.69 mV at ss_cold (tt 3.38, ss_hot 3.31, ff_hot 8.04, sf_hot 3.63) | met |
 | retention_flips (project): cells that flip asleep, both patterns | 0 at every corner | 0 | met |
-| wake_read_errors, wake_tcq, wake_vssa (project): three reads right after sleep | 0, 3.5 ns, 10 mV | 0; 3.19 ns at ss_hot; 0.04 mV at ff_hot | met |
-| stretch: offset sigma | 5 mV | 6.87 mV at ff_hot | missed (gates nothing) |
+| wake_read_errors, wake_tcq, wake_vssa (project): three reads right after sleep | 0, 3.5 ns, 10 mV | 0; 3.20 ns at ss_hot; 0.04 mV at ff_hot | met |
+| stretch: offset sigma | 5 mV | 6.91 mV at ff_hot | missed (gates nothing) |
 | stretch: sensing-margin Cpk at the worst corner | 2.0 | 3.20 at ss_cold | met |
 
 The energy bench gives 150 fC (0.180 pJ) for one wake-up. The sequencer's
@@ -142,7 +142,7 @@ tree and wire capacitance.
 
 The precharge, column mux and sense amplifier of one column pair are drawn
 by `make layout` and judged alone in `signoff/core.toml`, from their
-extracted netlists (Magic, capacitance only). In run K they pass DRC and
+extracted netlists (Magic, capacitance only). In run U they pass DRC and
 LVS, both planted faults are caught, and the run ends SIGNOFF PASS. The
 table gives the rows on each extracted block.
 
@@ -164,18 +164,54 @@ their schematics.
 
 ### 3.3 Run times
 
-The table gives the run times of run K. Run K shared the 8 cores with
-run M for its first 20 minutes, so its times are longer than a run alone.
+CI (`.ci/run`) ran over its 30-minute aim on 8 cores: 2271 s in run L, a
+clean clone of commit 9b73d77. Commits 99cb017, 9e5f31b and 620ca87 made
+the benches cheaper, each change measured against the one before it:
+
+- the offset search (`benches/offset_search.inc`, shared with the drawn
+  amplifier's deck) runs a search limit only when the halving ends against
+  it, which gave the same figures on the samples compared (4 at tt, and 4
+  of the drawn amplifier at ff_hot); its time step is held to 30 ps, and
+  it stops below 0.16 mV, since 6 of 16 samples moved by one 0.08 mV step
+  when the time step changed from 10 to 30 ps: 9 transients a sample
+  instead of 12, each about 0.7 of the time,
+- the column, wake-up and energy benches run at trtol=20 (ngspice's
+  default is 7): clock to data 7 to 17 ps later, the wordline-SAE skew and
+  PRE_N's lead up to 5 ps shorter, every read right, read energy 0.03%
+  lower, in about 0.7 of the time (comments in the decks),
+- the sens bench's amplifier runs its offset and delay sessions side by
+  side, and its offset runs take steps of 10 ps at most instead of 5 ps,
+  which moved every offset sigma by 0.2% or less at tt, ss_cold and ff_hot,
+- the model bench runs four chains of sessions side by side, and its
+  amplifier block leaves out the gain and read runs that it does not use
+  (same figures),
+- the wake-up rows stand before the retention row, so their longer runs
+  start first.
+
+Not taken: a call read at 3 ns in the offset search (undecided at
+ss_cold), reltol=1e-3 in the column (clock to data 37 to 87 ps later),
+trtol=20 in the sens bench's timer and cell sessions (window sigma 1.7%
+higher), 50 ps steps or trtol=20 in the whole reads of the sens and model
+benches (slope before the wordline's fall 5.6% off at ss_cold, model split
+0.8% lower), and 20 ps steps in the delay runs (a tenth of their time).
+
+The table gives the run times.
 
 | run time | figure |
 |---|---|
-| drawn cells, run K, 2 jobs beside the flow (DRC, LVS, extraction, four rows, two faults) | about 3 min |
-| spec check of the read path, run K, 8 jobs | 1981 s |
-| planted faults of the read path, run K | 285 s |
-| one corner of the sens bench at tt, `signoff sim` on commit db18c10 with about four ngspice runs on the cores | 546 s wall, with its cell and timer sessions beside the read and amplifier sessions |
-| one corner of the model bench at tt, run K | 178 to 301 s a corner on the loaded cores |
-| `make check`, run K | 48 min |
-| `.ci/run`, run L, clean clone, empty HOME | 2271 s (flow, pytest and drawn cells 4 min, spec check of the read path 1890 s, its faults 304 s), over the 30-minute aim (pending) |
+| `.ci/run`, run L, clean clone of 9b73d77, empty HOME | 2271 s |
+| `.ci/run`, run S, clean clone of 99cb017, empty HOME | 1758 s (spec check of the read path 1492 s, its faults 193 s) |
+| `.ci/run`, run T, clean clone of 9e5f31b, empty HOME | 1807 s (spec check 1558 s, faults 177 s) |
+| `.ci/run`, run U, clean clone of 620ca87, empty HOME | 1573 s (build, flow, pytest and the drawn cells about 70 s, spec check of the read path 1387 s, its faults 115 s) |
+| one corner of the sens bench at tt, `signoff sim` with the sens bench of 620ca87, beside two model runs | 765 s in its six sessions, 271 s from the start of the whole read to the end of the amplifier's sessions |
+| one corner of the model bench at tt, `signoff sim` on 620ca87, beside another model run | about 50 s (its whole read, the longest chain), 139 s in its seven sessions |
+
+The spec check is bound by the cores. In run U the column's 10 runs took
+2518 s together, the offset's 150 runs 2468 s and the wake-up's five
+989 s, each run on one core, the model's five 754 s with up to four
+sessions each, and the sens bench's five corners, each with up to four
+ngspice sessions at once, started 609 s after the column and ended the
+check at 1386 s.
 
 ## 4. Yield by sensitivities
 
@@ -202,17 +238,17 @@ fall, and the read cell's own spread. The bench also prints `stage1_gain`,
 the first stage's gain (DIB minus DI over DL minus DLB) when SO or SOB
 leaves its reset.
 
-The table compares, at each corner of run K, the propagated offset sigma
+The table compares, at each corner of run U, the propagated offset sigma
 with the Monte Carlo sigma of the offset row (30 fixed-seed samples), both
 from the schematic, and gives the terms of the sensing margin.
 
 | corner | propagated sigma_os | first stage | second stage | offset row, 30 samples | difference | stage1_gain | split at WL fall | slope | window | window sigma | margin Cpk |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.76 mV | 3.36 | 3.37 | 4.69 mV | +1.5% | 4.35 | 651 mV | 1971 mV/ns | 0.46 ns | 7.0 ps | 4.58 |
-| ss_cold | 3.60 mV | 3.18 | 1.69 | 3.81 mV | -5.7% | 5.36 | 579 mV | 1069 mV/ns | 0.77 ns | 14.4 ps | 3.20 |
-| ss_hot | 4.71 mV | 3.34 | 3.31 | 4.46 mV | +5.4% | 3.13 | 523 mV | 890 mV/ns | 0.76 ns | 12.4 ps | 3.98 |
-| ff_hot | 8.80 mV | 3.60 | 8.03 | 6.87 mV | **+28%** | 2.51 | 663 mV | 2520 mV/ns | 0.34 ns | 4.7 ps | 6.57 |
-| sf_hot | 4.98 mV | 3.41 | 3.63 | 4.58 mV | +8.6% | 2.72 | 484 mV | 1008 mV/ns | 0.61 ns | 10.5 ps | 4.55 |
+| tt | 4.77 mV | 3.36 | 3.38 | 4.72 mV | +1.0% | 4.35 | 651 mV | 1971 mV/ns | 0.46 ns | 7.0 ps | 4.58 |
+| ss_cold | 3.60 mV | 3.18 | 1.69 | 3.82 mV | -5.9% | 5.36 | 579 mV | 1069 mV/ns | 0.77 ns | 14.4 ps | 3.20 |
+| ss_hot | 4.71 mV | 3.34 | 3.31 | 4.49 mV | +4.9% | 3.13 | 523 mV | 890 mV/ns | 0.76 ns | 12.4 ps | 3.98 |
+| ff_hot | 8.81 mV | 3.60 | 8.04 | 6.91 mV | **+28%** | 2.51 | 663 mV | 2520 mV/ns | 0.34 ns | 4.7 ps | 6.57 |
+| sf_hot | 4.98 mV | 3.41 | 3.63 | 4.60 mV | +8.2% | 2.72 | 484 mV | 1008 mV/ns | 0.61 ns | 10.5 ps | 4.55 |
 
 The propagated and sampled sigmas agree within 9% at four corners, inside
 the 13% that 30 samples give at one standard error. At ff_hot the
@@ -240,19 +276,20 @@ so sigma_total reads 9% below the sens bench's margin sigma at tt. The
 noise sigma (0.25 to 0.44 mV) is integrated from a .noise analysis of the
 amplifier over the time from SAE to the decision, and is an estimate,
 since ngspice has no periodic noise analysis. The table gives the model
-against the whole read in run K.
+against the whole read in run U.
 
 | corner | whole read split | model mu_split | margin error | sigma_total | failures per read |
 |---|---|---|---|---|---|
 | tt | 650.8 mV | 677.8 mV | 4.1% | 43.1 mV | 3.8e-56 |
 | ss_cold | 578.6 mV | 606.3 mV | 4.8% | 57.3 mV | 1.7e-26 |
 | ss_hot | 523.3 mV | 542.0 mV | 3.6% | 40.8 mV | 1.4e-40 |
-| ff_hot | 662.9 mV | 678.9 mV | 2.4% | 28.2 mV | 1.8e-128 |
+| ff_hot | 662.9 mV | 678.9 mV | 2.4% | 28.2 mV | 1.9e-128 |
 | sf_hot | 483.6 mV | 496.4 mV | 2.7% | 32.5 mV | 5.2e-53 |
 
 `make failrate` runs the model bench on the tt process over 1.08 to 1.32 V
 and -40 to 125 C and writes `doc/failrate.csv` and `doc/failrate.png`,
-both generated by `trasens/failmap.py`. In run M the worst point is 1.08 V
+both generated by `trasens/failmap.py`. In run V (`make failrate` on the
+sources of commit 620ca87, 06:10 to 06:14 UTC) the worst point is 1.08 V
 and -40 C, at 7.9e-33 failures per read.
 
 ![failures per read over supply and temperature](doc/failrate.png)
@@ -282,7 +319,7 @@ The Makefile runs the project from a clone.
 | `make flow` | the kit's stock OpenROAD flow on the sequencer, into `build/flow/`, and `build/seq_routed.spice` with its wire capacitance |
 | `make seq_flow` | the routed sequencer's slacks, violations and enable margins at the slow and fast corners |
 | `make failrate` | the error model over supply and temperature, writing `doc/failrate.csv` and `doc/failrate.png` |
-| `make datasheet RUN=K` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/`, with `trasens/datasheet.py` |
+| `make datasheet RUN=U` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/` (or in `SIGNOFF=DIR`, as for run U in its clean clone), with `trasens/datasheet.py` |
 | `make column` | the whole read path reading the checkerboard and its inverse at tt |
 | `make sens CORNER=ss_hot` | one corner's sensitivities, sigmas and Cpk |
 | `make cell CORNER=ff_hot` | the bitcell's read current, read bump and idle leakage at one corner |
