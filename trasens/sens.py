@@ -523,33 +523,22 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
     change = (vector(moved, "v(so)") - vector(moved, "v(sob)")) - (vector(zero, "v(so)") - vector(zero, "v(sob)"))
     start = first_crossing(time, vector(zero, "v(sae)"), vdd / 2, "rise")
     fixed = first_crossing(time, abs(change), 0.02 * vdd, "rise", start)
-    if delay:
-        gain_first = first_stage_gain(read_wrdata(folder / "amp_plus.dat"), read_wrdata(folder / "amp_minus.dat"), vdd)
-        read = read_wrdata(folder / "amp_read.dat")
-        read_time = vector(read, "time")
-        dout = first_crossing(read_time, vector(read, "v(dout)"), vdd / 2, "rise",
-                              first_crossing(read_time, vector(read, "v(sae)"), vdd / 2, "rise"))
 
     instances = {"sense_amp": "xsa", "outlatch": "xol"}
     devices = [found for block in blocks for found in instance_devices(circuits, block, instances[block])]
     table = perturbations(devices, constants, STEP["amp"], parameters)
-    delay_table = perturbations(devices, constants, STEP["amp_delay"], parameters) if delay else []
-    # The offset runs and the delay runs are two sessions side by side, each
-    # ngspice on one thread, and each starts from its own nominal run.
     session = Session(folder, "amp", circuit)
     session.add("save v(so) v(sob) v(sae) v(dout)", *early)
-    delay_session = Session(folder, "amp_delay", circuit)
-    delay_session.add("save v(so) v(sob) v(sae) v(dout)", *early)
 
-    # each run stops soon after what it measures
+    # The offset runs stop soon after the fixed time, with time steps of
+    # 10 ps at most: against 5 ps, every offset sigma moved by 0.2% or less
+    # at tt, ss_cold and ff_hot, in 0.7 of the time. The delay runs, the whole
+    # read, the timer and the cell sessions keep their steps: trtol=20 moved
+    # the timer's window sigma by 1.7% and the whole read's slope before the
+    # wordline's fall by 5.6% at ss_cold, and 20 ps steps saved a tenth of
+    # the delay runs.
     until = fixed + 50e-12
 
-    # The offset runs take time steps of 10 ps at most: against 5 ps, every
-    # offset sigma moved by 0.2% or less at tt, ss_cold and ff_hot, in 0.7 of
-    # the time. The delay runs, the whole read, the timer and the cell
-    # sessions keep their steps: trtol=20 moved the timer's window sigma by
-    # 1.7% and the whole read's slope before the wordline's fall by 5.6% at
-    # ss_cold, and 20 ps steps saved a tenth of the delay runs.
     def offset_run(run, label, difference):
         set_input(run, difference)
         run.add(f"tran 5p {until:.4e} 0 10p", f"meas tran vso find v(so) at={fixed:.6e}", f"meas tran vsob find v(sob) at={fixed:.6e}",
@@ -557,26 +546,40 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
         run.report(f"q:{label}", "q")
         run.add("destroy all")
 
-    def delay_run(run, label):
-        until_dout = dout + max(100e-12, 0.2 * (dout - start))
-        set_input(run, split)
-        run.add(f"tran 10p {until_dout:.4e}",
-                f"meas tran tdout trig v(sae) val={vdd / 2:.4f} rise=1 targ v(dout) val={vdd / 2:.4f} rise=1")
-        run.report(f"delay:{label}", "tdout")
-        run.add("destroy all")
-
     offset_run(session, "nominal", 0.0)
     offset_run(session, "probe", probe)
     alter_loop(session, table, lambda run, label: offset_run(run, label, 0.0))
+
+    # The delay runs are a session of their own beside the offset runs, each
+    # ngspice on one thread, starting from its own nominal run. Each stops
+    # soon after DOUT's nominal crossing.
+    delay_session, delay_table = None, []
     if delay:
+        gain_first = first_stage_gain(read_wrdata(folder / "amp_plus.dat"), read_wrdata(folder / "amp_minus.dat"), vdd)
+        read = read_wrdata(folder / "amp_read.dat")
+        read_time = vector(read, "time")
+        dout = first_crossing(read_time, vector(read, "v(dout)"), vdd / 2, "rise",
+                              first_crossing(read_time, vector(read, "v(sae)"), vdd / 2, "rise"))
+        until_dout = dout + max(100e-12, 0.2 * (dout - start))
+
+        def delay_run(run, label):
+            set_input(run, split)
+            run.add(f"tran 10p {until_dout:.4e}",
+                    f"meas tran tdout trig v(sae) val={vdd / 2:.4f} rise=1 targ v(dout) val={vdd / 2:.4f} rise=1")
+            run.report(f"delay:{label}", "tdout")
+            run.add("destroy all")
+
+        delay_table = perturbations(devices, constants, STEP["amp_delay"], parameters)
+        delay_session = Session(folder, "amp_delay", circuit)
+        delay_session.add("save v(so) v(sob) v(sae) v(dout)", *early)
         delay_run(delay_session, "nominal")
         alter_loop(delay_session, delay_table, delay_run)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            delays = pool.submit(delay_session.run)
-            results = session.run()
-            results |= delays.result()
-    else:
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        delays = pool.submit(delay_session.run) if delay_session else None
         results = session.run()
+        if delays:
+            results |= delays.result()
     for key in ("q:nominal", "q:probe") + (("delay:nominal",) if delay else ()):
         if key not in results:
             raise SensError(f"the amplifier session gave no {key}")
