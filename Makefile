@@ -8,8 +8,11 @@ CONFIG  := signoff/trasens.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 JOBS    ?= $(shell nproc)
+empty   :=
+space   := $(empty) $(empty)
+comma   := ,
 
-.PHONY: all column cell sens crossings synth stimulus requirements test check datasheet
+.PHONY: all column cell sens offset_mc crossings synth stimulus requirements test check datasheet
 
 all: synth stimulus
 
@@ -17,6 +20,7 @@ include mk/seq.mk
 include mk/flow.mk
 include mk/layout.mk
 include mk/failrate.mk
+include mk/pareto.mk
 
 # --------------------------------------------------------------------------
 # Generated netlists and stimulus
@@ -37,11 +41,54 @@ $(SLEEP) &: benches/gen_sleep.py benches/gen_stimulus.py trasens/readorder.py tr
 # Benches
 # --------------------------------------------------------------------------
 
-column: flow stimulus
-	signoff sim $(CONFIG) column --corner tt
+# Both patterns at every corner, one run folder a corner and pattern, spread
+# over JOBS cores. A run that prints no figure fails the target. A missed row
+# is shown in signoff's own lines and does not fail it.
+COLUMN_CORNERS := tt ss_cold ss_hot ff_hot sf_hot
+COLUMN_RUNS    := build/column
+
+column: $(STAMP) synth flow stimulus
+	@mkdir -p build
+	@signoff sim $(CONFIG) column --corner $(subst $(space),$(comma),$(COLUMN_CORNERS)) -j $(JOBS) \
+	  --out $(COLUMN_RUNS) > $(COLUMN_RUNS).log 2>&1; \
+	grep '^row ' $(COLUMN_RUNS).log; \
+	awk -v corners="$(COLUMN_CORNERS)" ' \
+	  /^column [a-z_]+ pattern=[01]: / { \
+	    corner = $$2; sub(/^[^:]*: /, ""); count = split($$0, words, ", "); \
+	    for (i = 1; i <= count; i++) { split(words[i], pair, "="); found[pair[1]] = pair[2] } \
+	    if (found["read_errors"] ~ /^[0-9]+$$/ && found["tcq_ns"] ~ /^[0-9.]+(e[-+]?[0-9]+)?$$/) { \
+	      runs[corner]++; errors[corner] += found["read_errors"]; \
+	      if (found["tcq_ns"] + 0 > tcq[corner] + 0) tcq[corner] = found["tcq_ns"] \
+	    } \
+	    delete found \
+	  } \
+	  END { \
+	    status = 0; split(corners, names, " "); \
+	    for (i = 1; i in names; i++) { \
+	      if (runs[names[i]] == 2) printf "%-8s read_errors %d  tcq_ns %s\n", names[i], errors[names[i]], tcq[names[i]]; \
+	      else { printf "%-8s no figures from both patterns\n", names[i]; status = 1 } \
+	    } \
+	    exit status \
+	  }' $(COLUMN_RUNS).log || { echo "column: see $(COLUMN_RUNS).log"; exit 1; }
 
 sens: flow $(STAMP)
 	signoff sim $(CONFIG) sens --corner $(CORNER)
+
+# Offset sigma from many fixed-seed samples at one corner, outside CI. Seed 1
+# draws samples 10001 onwards, apart from the offset row's 1 to 30.
+OFFSET_SAMPLES ?= 200
+OFFSET_SEED    ?= 1
+OFFSET_RUNS    := build/offset_mc
+
+offset_mc: $(STAMP)
+	@mkdir -p $(OFFSET_RUNS)
+	@signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(OFFSET_SAMPLES) --seed $(OFFSET_SEED) -j $(JOBS) \
+	  --out $(OFFSET_RUNS)/$(CORNER) > $(OFFSET_RUNS)/$(CORNER).log 2>&1; \
+	grep '^offset ' $(OFFSET_RUNS)/$(CORNER).log; \
+	sigma=$$(sed -n 's/^row offset_sigma, [^:]*: \([0-9.eE+-]*\) mV .* sigma of $(OFFSET_SAMPLES) samples$$/\1/p' \
+	  $(OFFSET_RUNS)/$(CORNER).log); \
+	test -n "$$sigma" || { echo "offset_mc: no sigma at $(CORNER), see $(OFFSET_RUNS)/$(CORNER).log"; exit 1; }; \
+	echo "offset_sigma_mv = $$sigma ($(CORNER), $(OFFSET_SAMPLES) samples, seed $(OFFSET_SEED))"
 
 # The bitcell's read current, read bump and idle leakage: no row holds them,
 # so signoff prints them only when asked.
@@ -85,7 +132,8 @@ $(STAMP): requirements.txt
 
 requirements: $(STAMP)
 
-test: $(STAMP)
+# The sequencer's path tests read build/seq.spice.
+test: $(STAMP) synth
 	$(PYTHON) -m pytest -q tests
 
 # The drawn cells' sign-off needs no routed sequencer, so it runs on six

@@ -25,11 +25,15 @@ Trasens column leakage asleep, array source on the clamp
 * ------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------
-* Only VCOL is measured: bank column 14 with its cells and precharge, the
-* mux, and the amplifier and latch that it shares with column 15. The rest
-* of the array is on VLOAD, with its sources on the same VSSA.
+* Four supplies are measured: bank column 14 with its cells and precharge,
+* the mux, the amplifier and the output latch, the last three shared with
+* column 15. The rest of the array is on VLOAD, with its sources on the
+* same VSSA.
 
 VCOL   vdd_col   0 {vdd}
+VMUX   vdd_mux   0 {vdd}
+VAMP   vdd_amp   0 {vdd}
+VLATCH vdd_latch 0 {vdd}
 VLOAD  vdd_load  0 {vdd}
 VBENCH vdd_bench 0 {vdd}
 
@@ -56,11 +60,11 @@ XSAN sae_n  hi vdd_bench 0 sg13g2_buf_2
 
 XCOL14 bl14 blb14 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd_col vssa 0 column
 XPC14  bl14 blb14 pre_n vdd_col precharge
-XMUX   bl14 blb14 bl15 blb15 sel0_n sel1_n iso dl dlb vdd_col colmux
+XMUX   bl14 blb14 bl15 blb15 sel0_n sel1_n iso dl dlb vdd_mux colmux
 XCDL   dl  0 cparasitic c=2f
 XCDLB  dlb 0 cparasitic c=2f
-XSA    dl dlb sae sae_n so sob vdd_col 0 sense_amp
-XOL    so sob dout iso vdd_col 0 outlatch
+XSA    dl dlb sae sae_n so sob vdd_amp 0 sense_amp
+XOL    so sob dout iso vdd_latch 0 outlatch
 XFF    q_ff lo dout hi vdd_bench 0 sg13g2_dfrbpq_1
 XCOUT  dout 0 cparasitic c=4f
 
@@ -91,12 +95,12 @@ XCVSA  vssa 0 cparasitic c=7.6f
 .control
 set num_threads=1
 
-save i(vcol) v(vssa)
+save i(vcol) i(vmux) i(vamp) i(vlatch) v(vssa)
 tran 1n 2.1u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata leakage.dat i(vcol) v(vssa)
+wrdata leakage.dat i(vcol) i(vmux) i(vamp) i(vlatch) v(vssa)
 .endc
 
 .end

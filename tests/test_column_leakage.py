@@ -10,6 +10,8 @@ from trasens.waveform import WaveformError
 
 VDD = 1.2
 PERIOD = readorder.PERIOD_NS * 1e-9
+SHARES = {"i(vslice)": 0.25, "i(vamp)": 0.5, "i(vlatch)": 0.25}
+SLICE = "v(xtop.xcore.xslice"
 
 
 # --------------------------------------------------------------------------
@@ -17,7 +19,7 @@ PERIOD = readorder.PERIOD_NS * 1e-9
 # --------------------------------------------------------------------------
 
 def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews=None, droops=None, resets=None,
-               releases=None):
+               releases=None, decides=None, afters=None):
     """Waveforms of an ideal run: DOUT follows each read after its delay."""
     sequence = readorder.reads(pattern)
     time = numpy.arange(0, readorder.edge_ns(len(sequence)) * 1e-9 + 1e-12, 5e-12)
@@ -28,6 +30,9 @@ def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews
     wordlines = {row: numpy.zeros_like(time) for row in range(readorder.ROWS)}
     sae, sae_n = numpy.zeros_like(time), numpy.full_like(time, VDD)
     bitlines = {name: numpy.full_like(time, VDD) for name in ("bl0", "blb0", "bl1", "blb1")}
+    outputs = {name: numpy.zeros_like(time) for name in ("so", "sob")}
+    data_lines = {name: numpy.full_like(time, VDD) for name in ("dl", "dlb")}
+    supplies = {name: numpy.zeros_like(time) for name in SHARES}
     for index, (edge, (row, col, value, _)) in enumerate(zip(edges, sequence)):
         clock[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
         precharge_off[(time >= edge + (releases or {}).get(index, 0.1e-9)) & (time < edge + PERIOD / 2)] = VDD
@@ -48,13 +53,30 @@ def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews
         after = (time >= fire) & (time < edge + PERIOD / 2)
         ramp = numpy.clip((time[after] - fire - 0.1e-9) / 0.5e-9, 0, 1)
         bitlines[high][after] = VDD - (droops or {}).get(index, 0.02) * ramp
+        data_lines["dl" if value == 0 else "dlb"][window] = bitlines[low][window]
+
+        # SO or SOB crosses VDD/2 0.2 ns after SAE unless told otherwise
+        decided = fire + (decides or {}).get(index, 0.2e-9)
+        outputs["so" if value else "sob"][after] = VDD * numpy.clip((time[after] - fire) / (2 * (decided - fire)), 0, 1)
+
+        # 50 uA of crowbar on the amplifier, then a step inside the window
+        # that averages to the read's own current from 0.9 to 1.1 ns after
+        # the decision
+        drawn = (afters or {}).get(index, 2e-6)
+        for start, stop, level in ((fire, decided + 0.5e-9, None), (decided + 0.5e-9, decided + 1.05e-9, drawn - 1e-6),
+                                   (decided + 1.05e-9, decided + 1.5e-9, drawn + 3e-6),
+                                   (decided + 1.5e-9, edge + PERIOD / 2, drawn / 2)):
+            span = (time >= start) & (time < stop)
+            for name, share in SHARES.items():
+                supplies[name][span] = -(50e-6 * (name == "i(vamp)") if level is None else share * level)
     if glitch:
         index, row, height = glitch
         wordlines[row][(time >= edges[index] + 3e-9) & (time < edges[index] + 3.2e-9)] = height
     data = {"time": time, "v(clk_in)": clock, "v(dout)": dout, "v(pat)": numpy.full_like(time, pattern),
             "v(xtop.pre_n)": precharge_off,
             "v(xtop.xcore.rwl)": numpy.zeros_like(time), "v(xtop.xcore.sae)": sae, "v(xtop.xcore.sae_n)": sae_n}
-    data |= {f"v(xtop.xcore.xslice.{name})": line for name, line in bitlines.items()}
+    data |= {f"v(xtop.xcore.xslice.{name})": line for name, line in (bitlines | outputs | data_lines).items()}
+    data |= supplies
     data |= {f"v(xtop.wl{row})": line for row, line in wordlines.items()}
     for col in range(readorder.COLUMNS):
         for row in range(readorder.ROWS):
@@ -160,13 +182,102 @@ def test_short_run_fails():
 
 
 # --------------------------------------------------------------------------
+# Current after the decision and data lines against the rails
+# --------------------------------------------------------------------------
+
+def test_current_after_decision_of_a_clean_run():
+    # 1 uA before the step and 5 uA after it, 0.15 and 0.05 ns of the window
+    figures = column.judge(column_run(), VDD)
+    assert figures["slice_ua_after_decision"] == pytest.approx(2.0, abs=0.06)
+
+
+def test_current_is_timed_from_the_decision_not_from_sae():
+    # read from SAE, the window would fall 0.4 ns early, on 4 uA
+    figures = column.judge(column_run(decides={index: 0.6e-9 for index in range(33)}, afters={12: 5e-6}), VDD)
+    assert figures["slice_ua_after_decision"] == pytest.approx(5.0, abs=0.06)
+
+
+@pytest.mark.parametrize("high, low", [(3, 8), (8, 3)])
+def test_worst_current_after_decision_in_both_orders(high, low):
+    figures = column.judge(column_run(afters={high: 4.5e-6, low: 3.5e-6}), VDD)
+    assert figures["slice_ua_after_decision"] == pytest.approx(4.5, abs=0.06)
+
+
+def test_current_after_decision_counts_the_warm_up_read():
+    figures = column.judge(column_run(afters={0: 6e-6}), VDD)
+    assert figures["slice_ua_after_decision"] == pytest.approx(6.0, abs=0.06)
+
+
+def test_data_lines_of_a_clean_run():
+    # precharged to VDD, and 0.2 V down at most in a read
+    figures = column.judge(column_run(), VDD)
+    assert figures["dl_above_vdd_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["dl_below_vss_mv"] == pytest.approx(-1000.0, abs=1e-6)
+
+
+def _bump(data, line, index, level):
+    """Hold one data line at level for 0.1 ns, 3 ns after the read's clock edge."""
+    edge = readorder.edge_ns(index) * 1e-9
+    time = data["time"]
+    data[f"{SLICE}.{line})"][(time >= edge + 3e-9) & (time < edge + 3.1e-9)] = level
+    return data
+
+
+@pytest.mark.parametrize("high, low", [(3, 8), (8, 3)])
+def test_worst_data_line_levels_in_both_orders(high, low):
+    data = _bump(_bump(column_run(), "dl", high, VDD + 0.045), "dlb", low, VDD + 0.02)
+    data = _bump(_bump(data, "dlb", high + 1, -0.035), "dl", low + 1, -0.01)
+    figures = column.judge(data, VDD)
+    assert figures["dl_above_vdd_mv"] == pytest.approx(45.0, abs=1e-6)
+    assert figures["dl_below_vss_mv"] == pytest.approx(35.0, abs=1e-6)
+
+
+def test_data_lines_before_the_first_edge_do_not_count():
+    data = column_run()
+    time = data["time"]
+    settling = (time >= 2e-9) & (time < 3e-9)
+    data[f"{SLICE}.dl)"][settling] = VDD + 0.3
+    data[f"{SLICE}.dlb)"][settling] = -0.3
+    figures = column.judge(_bump(data, "dlb", 0, VDD + 0.01), VDD)
+    assert figures["dl_above_vdd_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["dl_below_vss_mv"] == pytest.approx(-1000.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["i(vslice)", "i(vamp)", "i(vlatch)", f"{SLICE}.dlb)", f"{SLICE}.so)"])
+def test_run_without_a_new_vector_fails(name):
+    data = column_run()
+    del data[name]
+    with pytest.raises(WaveformError):
+        column.judge(data, VDD)
+
+
+def test_amplifier_that_never_decides_fails():
+    data = column_run()
+    data[f"{SLICE}.so)"] = data[f"{SLICE}.sob)"] = numpy.full_like(data["time"], 0.4 * VDD)
+    with pytest.raises(WaveformError, match="SOB"):
+        column.judge(data, VDD)
+
+
+def test_current_window_past_the_run_fails():
+    data = column_run()
+    cut = data["time"] < readorder.edge_ns(32) * 1e-9 + 3.5e-9
+    with pytest.raises(WaveformError):
+        column.judge({name: values[cut] for name, values in data.items()}, VDD)
+
+
+# --------------------------------------------------------------------------
 # Leakage
 # --------------------------------------------------------------------------
 
+LINES = {"vcol": 0.1, "vmux": 0.2, "vamp": 0.3, "vlatch": 0.4}
+
+
 def leakage_run(final, tau, level=0.265):
+    """The four measured supplies share the total as LINES gives, each settling alike."""
     time = numpy.linspace(0, 2.1e-6, 4201)
-    return {"time": time, "i(vcol)": -(final + 5 * final * numpy.exp(-time / tau)),
-            "v(vssa)": numpy.full_like(time, level)}
+    total = final + 5 * final * numpy.exp(-time / tau)
+    data = {"time": time, "v(vssa)": numpy.full_like(time, level)}
+    return data | {f"i({source})": -share * total for source, share in LINES.items()}
 
 
 def test_settled_leakage_is_positive_nanoamps():
@@ -174,6 +285,20 @@ def test_settled_leakage_is_positive_nanoamps():
     assert figures["i_leak_na"] == pytest.approx(20.0, rel=1e-3)
     assert figures["i_leak_1us_na"] == pytest.approx(20.0, rel=1e-3)
     assert figures["vssa_mv"] == pytest.approx(265.0)
+
+
+def test_each_supply_is_printed_on_its_own():
+    figures = leakage.judge(leakage_run(20e-9, 50e-9))
+    assert [figures[f"i_{name}_na"] for name in ("cells", "mux", "amp", "latch")] == \
+        pytest.approx([2.0, 4.0, 6.0, 8.0], rel=1e-3)
+
+
+def test_total_counts_a_supply_that_takes_current_back():
+    data = leakage_run(20e-9, 50e-9)
+    data["i(vmux)"] = -data["i(vmux)"]
+    figures = leakage.judge(data)
+    assert figures["i_mux_na"] == pytest.approx(-4.0, rel=1e-3)
+    assert figures["i_leak_na"] == pytest.approx(12.0, rel=1e-3)
 
 
 def test_leakage_source_level_is_read_late():
@@ -187,8 +312,27 @@ def test_leakage_still_settling_fails():
         leakage.judge(leakage_run(20e-9, 0.8e-6))
 
 
+def test_settling_is_judged_on_the_total():
+    # the latch alone drifts by more than 5%, but the total settles
+    data = leakage_run(20e-9, 50e-9)
+    drift = 1e-9 * data["time"] / 1e-6
+    data["i(vlatch)"] = data["i(vlatch)"] - drift
+    data["i(vcol)"] = data["i(vcol)"] + drift
+    figures = leakage.judge(data)
+    assert figures["i_leak_na"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["i_latch_na"] == pytest.approx(10.0, rel=1e-3)
+
+
 def test_leakage_without_source_level_fails():
     data = leakage_run(20e-9, 50e-9)
     del data["v(vssa)"]
     with pytest.raises(WaveformError, match="vssa"):
+        leakage.judge(data)
+
+
+@pytest.mark.parametrize("source", list(LINES))
+def test_leakage_without_a_supply_fails(source):
+    data = leakage_run(20e-9, 50e-9)
+    del data[f"i({source})"]
+    with pytest.raises(WaveformError, match=source):
         leakage.judge(data)

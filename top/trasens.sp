@@ -2,7 +2,8 @@
 * trasens.sp  sequencer driving the read path core
 * ==========================================================================
 
-.subckt trasens CLK RST_N REN A4 A3 A2 A1 A0 DOUT VDD_SEQ VDD_TIMER VDD_SLICE VDD_LOAD VSS
+.subckt trasens CLK RST_N REN A4 A3 A2 A1 A0 DOUT
++ VDD_SEQ VDD_TIMER VDD_SLICE VDD_AMP VDD_LATCH VDD_LOAD VSS
 
 * sequencer
 XSEQ CLK RST_N REN A4 A3 A2 A1 A0 TDONE PRE_N
@@ -11,6 +12,6 @@ XSEQ CLK RST_N REN A4 A3 A2 A1 A0 TDONE PRE_N
 
 * read path
 XCORE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N SEL0_N SEL1_N TSTART TDONE WAKE DOUT VDD_TIMER VDD_SLICE VDD_LOAD VSS core
++ PRE_N SEL0_N SEL1_N TSTART TDONE WAKE DOUT VDD_TIMER VDD_SLICE VDD_AMP VDD_LATCH VDD_LOAD VSS core
 
 .ends trasens

@@ -1,5 +1,5 @@
 # ==========================================================================
-# column.py  read errors, clock to data and glitches
+# column.py  read errors, clock to data, glitches and data lines
 # ==========================================================================
 
 import os
@@ -18,7 +18,10 @@ WORDLINE_OFF = 0.1
 WORDLINE_ON = 0.1
 PRECHARGE_OFF = 0.9
 SAE_N_READY = 0.9
+CURRENT_AFTER_NS = 1.0
+CURRENT_SPAN_NS = 0.2
 SLICE = "v(xtop.xcore.xslice"
+SLICE_SUPPLIES = ("i(vslice)", "i(vamp)", "i(vlatch)")
 
 
 def _peak(time, values, start, stop):
@@ -26,6 +29,42 @@ def _peak(time, values, start, stop):
     if not numpy.any(chosen):
         raise WaveformError(f"no points between {start:g} and {stop:g}")
     return float(values[chosen].max())
+
+
+def mean_between(time, values, start, stop):
+    """Time average of values from start to stop, with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"{start:g} to {stop:g} is not a span inside the run")
+    inside = (time > start) & (time < stop)
+    span = numpy.concatenate(([start], time[inside], [stop]))
+    level = numpy.concatenate(([value_at(time, values, start)], values[inside], [value_at(time, values, stop)]))
+    return float(numpy.trapezoid(level, span) / (stop - start))
+
+
+def decision(time, data, vdd, edge, period):
+    """First crossing of VDD/2 by SO or SOB after SAE rises in one read."""
+    fire = first_crossing(time, vector(data, "v(xtop.xcore.sae)"), vdd / 2, "rise", edge, edge + period / 2)
+    moments = [found[0] for name in ("so", "sob")
+               if (found := crossings(time, vector(data, f"{SLICE}.{name})"), vdd / 2, "either", fire, edge + period))]
+    if not moments:
+        raise WaveformError(f"neither SO nor SOB crosses VDD/2 in the read at {edge * 1e9:.2f} ns")
+    return min(moments)
+
+
+def slice_current(time, data, moment):
+    """Current drawn from the slice's three supplies, averaged over CURRENT_SPAN_NS around moment."""
+    drawn = -sum(vector(data, name) for name in SLICE_SUPPLIES)
+    half = CURRENT_SPAN_NS * 1e-9 / 2
+    return mean_between(time, drawn, moment - half, moment + half)
+
+
+def data_line_levels(time, data, start, stop):
+    """(highest, lowest) level of DL or DLB from start to stop."""
+    chosen = (time >= start) & (time <= stop)
+    if not numpy.any(chosen):
+        raise WaveformError(f"no points between {start:g} and {stop:g}")
+    lines = [vector(data, f"{SLICE}.{name})")[chosen] for name in ("dl", "dlb")]
+    return max(float(line.max()) for line in lines), min(float(line.min()) for line in lines)
 
 
 def window(time, data, vdd, edge, period, row, column):
@@ -95,10 +134,11 @@ def judge(data, vdd):
     time, period, pattern, sequence, edges = read_edges(data, vdd, readorder.reads)
     dout = vector(data, "v(dout)")
 
-    # data and clock to data
-    wrong, delays, skews, droops, margins, leads = 0, [], [], [], [], []
+    # data, clock to data and the slice's current, which counts in the warm-up read too
+    wrong, delays, skews, droops, margins, leads, currents = 0, [], [], [], [], [], []
     for edge, (row, column, expected, measured) in zip(edges, sequence):
         read = int(numpy.interp(edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9, time, dout) > vdd / 2)
+        currents.append(slice_current(time, data, decision(time, data, vdd, edge, period) + CURRENT_AFTER_NS * 1e-9))
         if not measured:
             continue
         skew, droop, margin = window(time, data, vdd, edge, period, row, column)
@@ -126,6 +166,9 @@ def judge(data, vdd):
         peaks += [_peak(time, line, edge, edge + period) for other, line in enumerate(wordlines) if other != row]
         peaks.append(_peak(time, vector(data, "v(xtop.xcore.rwl)"), edge - RWL_WATCH_NS * 1e-9, edge))
 
+    # data lines against the rails
+    highest, lowest = data_line_levels(time, data, edges[0], min(edges[-1] + period, time[-1]))
+
     return {
         "read_errors": wrong + flips,
         "dout_errors": wrong,
@@ -137,6 +180,9 @@ def judge(data, vdd):
         "bl_droop_mv": max(droops) * 1e3,
         "sae_n_margin_ns": min(margins) * 1e9,
         "pre_n_lead_ps": min(leads) * 1e12,
+        "slice_ua_after_decision": max(currents) * 1e6,
+        "dl_above_vdd_mv": (highest - vdd) * 1e3,
+        "dl_below_vss_mv": -lowest * 1e3,
     }
 
 

@@ -14,6 +14,8 @@ VBENCH vdd_bench 0 {vdd}
 VSEQ   vdd_seq   0 {vdd}
 VTIM   vdd_timer 0 {vdd}
 VSLICE vdd_slice 0 {vdd}
+VAMP   vdd_amp   0 {vdd}
+VLATCH vdd_latch 0 {vdd}
 VLOAD  vdd_load  0 {vdd}
 
 * --------------------------------------------------------------------------
@@ -33,7 +35,7 @@ XSEL1 sel1_n vdd_bench vdd_seq 0 sg13g2_buf_4
 
 * WAKE tied high, so the bank is awake
 XCORE wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n sel0_n sel1_n tstart tdone vdd_seq dout vdd_timer vdd_slice vdd_load 0 core
++ pre_n sel0_n sel1_n tstart tdone vdd_seq dout vdd_timer vdd_slice vdd_amp vdd_latch vdd_load 0 core
 
 * DOUT load: flip-flop D pin and 20 um of wire
 XFF   q_ff 0 dout vdd_bench vdd_bench 0 sg13g2_dfrbpq_1

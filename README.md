@@ -320,14 +320,15 @@ The Makefile runs the project from a clone.
 | `make seq_flow` | the routed sequencer's slacks, violations and enable margins at the slow and fast corners |
 | `make failrate` | the error model over supply and temperature, writing `doc/failrate.csv` and `doc/failrate.png` |
 | `make datasheet RUN=U` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/` (or in `SIGNOFF=DIR`, as for run U in its clean clone), with `trasens/datasheet.py` |
-| `make column` | the whole read path reading the checkerboard and its inverse at tt |
+| `make column` | the whole read path reading the checkerboard and its inverse at all five corners, one run a corner and pattern spread over `JOBS` cores (all by default), with each corner's read errors and worst clock to data (the sequencer is synthesised and routed first where needed) |
 | `make sens CORNER=ss_hot` | one corner's sensitivities, sigmas and Cpk |
+| `make offset_mc CORNER=ff_hot` | the offset bench's sigma from 200 fixed-seed samples at one corner, drawn with seed 1 so that no sample is one of the offset row's, outside CI and `make check` |
 | `make cell CORNER=ff_hot` | the bitcell's read current, read bump and idle leakage at one corner |
 | `make layout` | KLayout draws the precharge, column mux and sense amplifier from the kit's PCells into `build/layout/` |
 | `make layout_rules` | the project's own measure of LU.b, M1.e and M2.e on the drawn cells |
 | `make layout_picture` | writes `doc/core_layout.png`, a generated picture of the drawn cells, committed with its generator `layout/picture.py` |
 | `make crossings` | each block's shortest bench and the column at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
-| `make test` | the pytest tests of the estimator and the measurements |
+| `make test` | the pytest tests of the estimator and the measurements, after synthesising the sequencer netlist that the path tests read |
 | `make check` | installs the Python requirements on first use, draws the layout, runs pytest, then `signoff/core.toml` on six jobs while the flow routes the sequencer, then `signoff/trasens.toml` on every core, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the project uses and calls
