@@ -611,6 +611,17 @@ def stage_of(device_label, circuits):
     return "latch"
 
 
+def base_blocks(base):
+    """The cell's and the timer's terms and nominal figures from an earlier run's tables."""
+    terms = estimator.read_sensitivities(base / "sensitivities.csv")
+    nominal = estimator.read_nominal(base / "nominal.csv")
+    cell_terms = [term for term in terms if term.figure == "split"]
+    timer_terms = [term for term in terms if term.figure in ("window", "timer_delay")]
+    if not cell_terms or not timer_terms:
+        raise SensError(f"{base}: no cell or timer terms")
+    return cell_terms, nominal["cell_split_v"], timer_terms, nominal["timer_window_s"], nominal["timer_delay_s"]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -625,13 +636,20 @@ def main():
     # The cell and timer sessions run beside the read and amplifier sessions,
     # each ngspice on one thread, so a corner takes about as long as its
     # longest chain (read, then amplifier) instead of the sum of all four.
+    # The sizing sweep (make pareto) names an earlier run at the same corner
+    # in TRASENS_SENS_BASE and takes the cell's and the timer's terms from it.
+    base = os.environ.get("TRASENS_SENS_BASE")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        cell = pool.submit(cell_block, folder, circuits, constants, vdd)
-        timer = pool.submit(timer_block, folder, circuits, constants, vdd)
+        if base:
+            cell_terms, cell_split, timer_terms, window, timer_delay = base_blocks(Path(base))
+        else:
+            cell = pool.submit(cell_block, folder, circuits, constants, vdd)
+            timer = pool.submit(timer_block, folder, circuits, constants, vdd)
         read = read_path(folder, vdd)
         amp_terms, amp_nominal = amp_block(folder, circuits, constants, vdd, read["split_v"])
-        cell_terms, cell_split = cell.result()
-        timer_terms, window, timer_delay = timer.result()
+        if not base:
+            cell_terms, cell_split = cell.result()
+            timer_terms, window, timer_delay = timer.result()
 
     terms = cell_terms + timer_terms + amp_terms
     estimator.write_sensitivities(folder / "sensitivities.csv", terms)
