@@ -7,7 +7,8 @@ Trasens drawn sense amplifier input offset search
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
-.include ../cells/sense_amp.sp
+* the first cut's amplifier, the one drawn
+.include pareto/sense_amp_first_cut.sp
 
 * vdd comes from the corner
 .csparam vsupply={vdd}

@@ -13,35 +13,54 @@ XMN1  DI   DL    TAIL VSS sg13_lv_nmos w=5u   l=0.5u  ng=2
 XMN2  DIB  DLB   TAIL VSS sg13_lv_nmos w=5u   l=0.5u  ng=2
 
 * tail
-* A weak 0.5/0.5 um tail stretches the integration, so that the first stage
-* gains more before the second stage trips. Note that a longer NMOS channel
-* leaks more in this kit (25 nA here at ff_hot with SAE low).
-XMNT  TAIL SAE   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
+* Two short devices in series, as weak as the first cut's 0.5/0.5 um tail,
+* so the second stage still trips near the first stage's peak gain. One
+* off device at L = 0.13 um leaks at least 1.7 nA at ff_hot, and a longer
+* channel leaks more in this kit (25 nA for the first cut's tail).
+XMNT1 TAIL SAE   FOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+XMNT2 FOOT SAE   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* reset, minimum size because the low half gives 5 ns
-XMPR1 DI   SAE   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
-XMPR2 DIB  SAE   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
+* reset
+* DI and DIB are restored only once SAE is low and both outputs are back
+* at ground, so ISO has closed the isolation pair again before DI rises:
+* DI's swing otherwise lifts the floating data line above VDD. The two
+* stacks take SO and SOB in opposite order, so both outputs see the same
+* load. At 0.6 um the restore's coupling through the input pair lifted
+* the reconnected data line 110 mV above VDD at ff_hot, at 0.3 um 76 mV.
+XMPR1 RA   SAE   VDD  VDD sg13_lv_pmos w=0.4u l=0.13u
+XMPR2 RB   SO    RA   VDD sg13_lv_pmos w=0.4u l=0.13u
+XMPR3 DI   SOB   RB   VDD sg13_lv_pmos w=0.4u l=0.13u
+XMPR4 RC   SAE   VDD  VDD sg13_lv_pmos w=0.4u l=0.13u
+XMPR5 RD   SOB   RC   VDD sg13_lv_pmos w=0.4u l=0.13u
+XMPR6 DIB  SO    RD   VDD sg13_lv_pmos w=0.4u l=0.13u
 
 * --------------------------------------------------------------------------
 * Second stage
 * --------------------------------------------------------------------------
-* With the inputs at VDD the pair leaves saturation once DI falls to about
-* 0.8 V, long before the output reset devices release near their threshold,
-* so the first stage's gain has mostly collapsed when the latch decides.
-* The output reset and the latch PMOS therefore carry area, and the PMOS
-* stay strong so that they outweigh the reset pair's conductance early.
+* The latch PMOS current overcomes the output reset devices while DI is
+* still near the first stage's peak gain, so the decision is ratioed and
+* early. The latch PMOS stay short and strong: at L = 0.6 um the trip came
+* at a quarter of the peak gain and SAE to DOUT grew by 0.8 ns at ss_hot.
 
-* tail, wider than the latch PMOS so that TOP stays near VDD
+* tail
 XMPT  TOP  SAE_N VDD  VDD sg13_lv_pmos w=8u   l=0.3u  ng=4
 
-* latch, 1.8 um2 PMOS for 1.6 mV
+* latch, 1.8 um2 PMOS
 XMP3  SO   SOB   TOP  VDD sg13_lv_pmos w=6u   l=0.3u  ng=2
 XMP4  SOB  SO    TOP  VDD sg13_lv_pmos w=6u   l=0.3u  ng=2
 XMN3  SO   SOB   VSS  VSS sg13_lv_nmos w=0.5u l=0.3u
 XMN4  SOB  SO    VSS  VSS sg13_lv_nmos w=0.5u l=0.3u
 
 * output reset from DI and DIB, 1.65 um2 each for 3 mV
+* Their gates sit at VDD over a grounded channel between reads, about
+* 6 nA per um2 at ff_hot.
 XMN5  SO   DI    VSS  VSS sg13_lv_nmos w=3.3u l=0.5u  ng=2
 XMN6  SOB  DIB   VSS  VSS sg13_lv_nmos w=3.3u l=0.5u  ng=2
+
+* clocked output reset
+* Clears SO and SOB as SAE_N rises, ahead of DI. L = 0.5 um keeps its
+* release on SAE_N's fall from moving the trip.
+XMNR1 SO   SAE_N VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
+XMNR2 SOB  SAE_N VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
 
 .ends sense_amp

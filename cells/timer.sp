@@ -58,8 +58,11 @@ XMSN2 SAE   DET_N  VSS  VSS sg13_lv_nmos w=1u  l=0.13u
 XMSP1 SAEM  DET_N  VDD  VDD sg13_lv_pmos w=6u  l=0.13u ng=4
 XMSP2 SAE   TSTART SAEM VDD sg13_lv_pmos w=6u  l=0.13u ng=4
 
-* SAE_N driver, rising SAE and falling SAE_N are the timed edges
+* SAE_N driver
+* Rising SAE and falling SAE_N are the timed edges. The 4 um pull-up turns
+* the amplifiers' second-stage tails off early in the low half: with 1 um
+* they stayed half on for over a nanosecond against the restored DI.
 XMNN SAE_N SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNP SAE_N SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMNP SAE_N SAE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 .ends timer

@@ -69,10 +69,11 @@ def to_nm(text):
     return round(float(match.group(1)) * scale.get(match.group(2), 1e9))
 
 
-def read_subcircuit(name):
-    """Ports and transistors of one subcircuit in cells/NAME.sp."""
+def read_subcircuit(name, path=None):
+    """Ports and transistors of one subcircuit in cells/NAME.sp, or in path."""
+    path = path or ROOT / "cells" / f"{name}.sp"
     lines, ports, devices = [], None, {}
-    for raw in (ROOT / "cells" / f"{name}.sp").read_text().splitlines():
+    for raw in path.read_text().splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         elif raw.strip() and not raw.lstrip().startswith("*"):
@@ -95,7 +96,7 @@ def read_subcircuit(name):
                 words[0].upper(), *nodes[:4], nodes[4],
                 to_nm(params["w"]), to_nm(params["l"]), int(params.get("ng", "1")))
     if ports is None or not devices:
-        raise ValueError(f"no subcircuit {name} in cells/{name}.sp")
+        raise ValueError(f"no subcircuit {name} in {path}")
     return ports, devices
 
 
@@ -189,8 +190,13 @@ def colmux_plan():
         full_width=["SEL0_N", "SEL1_N", "ISO"], pairs=[("DL", "DLB"), ("MX", "MXB")], flip=True)
 
 
+# The drawn amplifier is still the first cut's. The design point's second
+# stage has other devices, and is drawn once its sizes are final.
+FIRST_CUT_AMPLIFIER = ROOT / "benches" / "pareto" / "sense_amp_first_cut.sp"
+
+
 def sense_amp_plan():
-    ports, dev = read_subcircuit("sense_amp")
+    ports, dev = read_subcircuit("sense_amp", FIRST_CUT_AMPLIFIER)
     rows = [("nmos", groups) for groups in centroid_rows(dev["XMN1"], dev["XMN2"])]
     rows += [
         ("nmos", [single(dev["XMNT"])]),

@@ -13,7 +13,8 @@ LAYOUT_GDS     = $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Cells
 # --------------------------------------------------------------------------
 # The kit's PCells load through KLAYOUT_PATH. Sizes are read from the
-# schematics, so a resized cell is redrawn.
+# schematics, so a resized cell is redrawn. The amplifier drawn is still the
+# first cut's, kept beside the sizing sweep.
 
 layout: $(LAYOUT_GDS)
 
@@ -21,7 +22,7 @@ layout: $(LAYOUT_GDS)
 # temporary folder and deletes them after loading, so two draws at once (a
 # planted fault's build beside another) race on the same files. Each draw
 # gets its own folder.
-$(LAYOUT_GDS) &: layout/core.py $(LAYOUT_CELLS:%=cells/%.sp)
+$(LAYOUT_GDS) &: layout/core.py cells/precharge.sp cells/colmux.sp benches/pareto/sense_amp_first_cut.sp
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@scratch=$$(mktemp -d) && \
 	TMPDIR=$$scratch KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/core.py; \

@@ -153,7 +153,8 @@ def test_front_of_equal_figures():
 # --------------------------------------------------------------------------
 
 def test_figures_from_a_command_log():
-    figures = pareto.read_figures(CASES / "command.log", pareto.SENS_FIGURES)
+    # the log is from a sens run before the bench printed stage1_peak
+    figures = pareto.read_figures(CASES / "command.log", ("cpk_global", "sigma_os_mv", "stage1_gain", "tcq_nominal_ns"))
     assert figures == {"cpk_global": 6.56736, "sigma_os_mv": 8.54442, "stage1_gain": 0.519324, "tcq_nominal_ns": 1.60677}
 
 

@@ -182,6 +182,57 @@ def test_first_stage_gain_without_a_vector_fails():
         sens.first_stage_gain(plus, minus, VDD)
 
 
+def _rising_gain(sign, peak_gain, peak_time):
+    """A first stage alone whose gain rises to peak_gain at peak_time and falls back to zero at 3 ns."""
+    run = _amplifier_run(sign, 1.0, 2.0e-9)
+    signal = 5e-3 * sign
+    gain = numpy.interp(TIME, [1.0e-9, peak_time, 3.0e-9], [0.0, peak_gain, 0.0])
+    run["v(xsa.di)"] = VDD - gain * signal / 2
+    run["v(xsa.dib)"] = VDD + gain * signal / 2
+    return run
+
+
+@pytest.mark.parametrize("peak", [2.7, 5.4])
+def test_first_stage_peak_is_the_highest_gain_after_sae(peak):
+    plus, minus = _rising_gain(1, peak, 1.5e-9), _rising_gain(-1, peak, 1.5e-9)
+    assert sens.first_stage_peak(plus, minus, VDD) == pytest.approx(peak, rel=1e-3)
+    assert sens.first_stage_peak(minus, plus, VDD) == pytest.approx(peak, rel=1e-3)
+
+
+def test_first_stage_peak_ignores_the_time_before_sae():
+    plus, minus = _rising_gain(1, 3.0, 1.5e-9), _rising_gain(-1, 3.0, 1.5e-9)
+    plus["v(xsa.dib)"] = plus["v(xsa.dib)"] + numpy.where(TIME < 0.9e-9, 0.5, 0.0)
+    assert sens.first_stage_peak(plus, minus, VDD) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_first_stage_peak_with_equal_inputs_fails():
+    plus = _rising_gain(1, 3.0, 1.5e-9)
+    with pytest.raises(waveform.WaveformError):
+        sens.first_stage_peak(plus, plus, VDD)
+
+
+def test_second_stage_tail_is_the_one_pmos_on_sae_n(tmp_path):
+    circuits = _kit_and_cells()
+    tail = sens.second_stage_tail(circuits)
+    assert tail.kind == "pmos" and tail.gate.lower() == "sae_n"
+    doubled = tmp_path / "doubled.sp"
+    doubled.write_text(".subckt sense_amp DL DLB SAE SAE_N SO SOB VDD VSS\n"
+                       "XMPT TOP SAE_N VDD VDD sg13_lv_pmos w=1u l=0.3u\n"
+                       "XMPU TOP SAE_N VDD VDD sg13_lv_pmos w=1u l=0.3u\n.ends sense_amp\n")
+    with pytest.raises(sens.SensError):
+        sens.second_stage_tail(circuits | netlist.read(doubled))
+
+
+def test_first_and_second_stage_devices_by_their_channels():
+    circuits = _kit_and_cells()
+    assert sens.stage_of("xsa.xmn1", circuits) == "stage1"
+    assert sens.stage_of("xsa.xmnt2", circuits) == "stage1"
+    assert sens.stage_of("xsa.xmpr2", circuits) == "stage1"
+    assert sens.stage_of("xsa.xmn5", circuits) == "stage2"
+    assert sens.stage_of("xsa.xmp3", circuits) == "stage2"
+    assert sens.stage_of("xol.xmps1", circuits) == "latch"
+
+
 # --------------------------------------------------------------------------
 # Devices on the window's path
 # --------------------------------------------------------------------------

@@ -38,16 +38,17 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "sf_hot")
 ENERGY_CORNER = "tt"
 OFFSET_CORNER = "ff_hot"
 OFFSET_SAMPLES = 30
+OFFSET_LIMIT_MV = 8.0
 
 SIZE_PARAMETERS = ("w", "l", "ng")
-SENS_FIGURES = ("cpk_global", "sigma_os_mv", "stage1_gain", "tcq_nominal_ns")
+SENS_FIGURES = ("cpk_global", "sigma_os_mv", "stage1_gain", "stage1_peak", "tcq_nominal_ns")
 
 # built files, copied as the working tree has them
 GENERATED = ("build/seq.spice", "build/seq_routed.spice", "benches/*_stimulus.inc", "benches/array_*.inc",
              "benches/pair_contents.inc")
 
 TABLE_COLUMNS = ("point", "family", "e_read_pj", "cpk_global", "worst_corner", f"sigma_os_mv_{OFFSET_CORNER}",
-                 f"stage1_gain_{OFFSET_CORNER}", "tcq_nominal_ns", "sizes")
+                 f"stage1_gain_{OFFSET_CORNER}", f"stage1_peak_{OFFSET_CORNER}", "tcq_nominal_ns", "sizes")
 CONFIRM_COLUMNS = ("point", "family", "corner", "offset_sigma_mv", "sigma_os_mv", "difference_pct", "cpk_global")
 
 NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -379,6 +380,7 @@ def screen_row(point, figures, energy):
             "cpk_global": figures[worst]["cpk_global"], "worst_corner": worst,
             f"sigma_os_mv_{OFFSET_CORNER}": figures[OFFSET_CORNER]["sigma_os_mv"],
             f"stage1_gain_{OFFSET_CORNER}": figures[OFFSET_CORNER]["stage1_gain"],
+            f"stage1_peak_{OFFSET_CORNER}": figures[OFFSET_CORNER]["stage1_peak"],
             "tcq_nominal_ns": figures[worst]["tcq_nominal_ns"], "sizes": point.sizes_text}
 
 
@@ -393,35 +395,43 @@ def write_table(rows, corners, path):
 
 
 def draw_front(rows, design, path):
+    """Read energy against global Cpk, with the front, and against the offset sigma at OFFSET_CORNER.
+
+    Global Cpk is set by the sensing margin, where the cell's spread
+    dominates, so it hardly shows the amplifier's offset; the second panel
+    does, with the offset row's 8 mV.
+    """
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(5.5, 4))
-    for family, marker in MARKERS.items():
-        chosen = [row for row in rows if row["family"] == family]
-        if chosen:
-            axes.scatter([row["cpk_global"] for row in chosen], [row["e_read_pj"] for row in chosen], marker=marker,
-                         label=family.replace("_", " "))
-    for row in rows:
-        if row["point"] != design:
-            axes.annotate(row["point"], (row["cpk_global"], row["e_read_pj"]), xytext=(4, 4), textcoords="offset points",
-                          fontsize="x-small", color="grey")
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(9, 4), sharey=True)
+    panels = ((left, "cpk_global", "global Cpk, worst screening corner"),
+              (right, f"sigma_os_mv_{OFFSET_CORNER}", f"propagated offset sigma at {OFFSET_CORNER} (mV)"))
+    for axes, key, label in panels:
+        for family, marker in MARKERS.items():
+            chosen = [row for row in rows if row["family"] == family]
+            if chosen:
+                axes.scatter([row[key] for row in chosen], [row["e_read_pj"] for row in chosen], marker=marker,
+                             label=family.replace("_", " "))
+        for row in rows:
+            colour = "red" if row["point"] == design else "grey"
+            axes.annotate(row["point"], (row[key], row["e_read_pj"]), xytext=(4, 4), textcoords="offset points",
+                          fontsize="x-small", color=colour)
+            if row["point"] == design:
+                axes.scatter([row[key]], [row["e_read_pj"]], s=220, facecolors="none", edgecolors="red",
+                             label="design point")
+        axes.set_xlabel(label)
+        axes.grid(alpha=0.3)
     edge = front(rows)
-    axes.plot([row["cpk_global"] for row in edge], [row["e_read_pj"] for row in edge], color="black", linewidth=0.8,
+    left.plot([row["cpk_global"] for row in edge], [row["e_read_pj"] for row in edge], color="black", linewidth=0.8,
               label="front")
-    for row in rows:
-        if row["point"] == design:
-            axes.scatter([row["cpk_global"]], [row["e_read_pj"]], s=220, facecolors="none", edgecolors="red",
-                         label="design point")
-            axes.annotate(design, (row["cpk_global"], row["e_read_pj"]), xytext=(8, 8), textcoords="offset points",
-                          color="red")
-    axes.set_xlabel("global Cpk, worst screening corner")
-    axes.set_ylabel("read energy at tt (pJ)")
-    axes.legend(fontsize="small")
-    axes.grid(alpha=0.3)
+    right.axvline(OFFSET_LIMIT_MV, color="black", linewidth=0.8, linestyle="--", label="offset row")
+    left.set_ylabel("read energy at tt (pJ)")
+    left.legend(fontsize="small")
+    right.legend(fontsize="small")
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=90)
     pyplot.close(figure)
 
 

@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy
+
 from trasens import estimator, netlist
 from trasens.waveform import (WaveformError, crossings, differential_gain, first_crossing, read_wrdata, reset_exit,
                               split_at_window_end, value_at, vector)
@@ -26,7 +28,17 @@ SLOPE_SPAN = 60e-12
 # and a tenth of a sigma would move a delay by no more than the time steps do.
 STEP = {"amp": 0.1, "amp_delay": 1.0, "timer": 1.0, "cell": 1.0}
 
-FIRST_STAGE_NODES = {"tail", "di", "dib"}
+# channel nodes of the first stage: its tail, the integrating nodes and
+# their reset stack
+FIRST_STAGE_NODES = {"tail", "foot", "di", "dib", "ra", "rb", "rc"}
+
+# the second stage is switched off for the first stage's own gain by this
+# much threshold on its clocked tail
+STAGE2_OFF_V = 1.0
+
+# a second-stage device's threshold is moved by this many of its sigmas for
+# the direct offset search that checks its sensitivity
+CHECK_SIGMAS = 3.0
 
 KIT_OUTPUTS = ("Y", "X", "Q", "Q_N", "L_HI", "L_LO")
 REGISTER_PINS = {"CLK", "GATE", "GATE_N"}
@@ -484,6 +496,29 @@ def first_stage_gain(plus, minus, vdd):
     return differential_gain(output_plus, output_minus, input_plus, input_minus)
 
 
+def second_stage_tail(circuits):
+    """The sense amplifier's PMOS whose gate is SAE_N and whose channel feeds the latch."""
+    found = [device for device in netlist.subcircuit(circuits, "sense_amp").devices
+             if device.kind == "pmos" and device.gate.lower() == "sae_n"]
+    if len(found) != 1:
+        raise SensError(f"the amplifier has {len(found)} PMOS on SAE_N, expected one second-stage tail")
+    return found[0]
+
+
+def first_stage_peak(plus, minus, vdd):
+    """Highest gain of the first stage alone, over the run after SAE, from inputs of opposite sign."""
+    time = vector(plus, "time")
+    start = first_crossing(time, vector(plus, "v(sae)"), vdd / 2, "rise")
+    other = {name: numpy.interp(time, vector(minus, "time"), vector(minus, name))
+             for name in ("v(xsa.di)", "v(xsa.dib)", "v(dl)", "v(dlb)")}
+    output = (vector(plus, "v(xsa.dib)") - vector(plus, "v(xsa.di)")) - (other["v(xsa.dib)"] - other["v(xsa.di)"])
+    change = (vector(plus, "v(dl)") - vector(plus, "v(dlb)")) - (other["v(dl)"] - other["v(dlb)"])
+    chosen = time > start
+    if not numpy.any(chosen) or numpy.any(numpy.abs(change[chosen]) < 0.5 * GAIN_INPUT):
+        raise WaveformError("the inputs of the first stage's gain runs are not apart")
+    return float(numpy.max(output[chosen] / change[chosen]))
+
+
 def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=("sense_amp", "outlatch"), delay=True):
     """Input-referred offset and SAE to DOUT delay against the amplifier's and latch's devices.
 
@@ -517,6 +552,15 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
         set_input(first, difference)
         first.add("tran 5p 4n", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                   f"wrdata amp_{label}.dat {vectors}", "destroy all")
+    if delay:
+        # the first stage alone: the second stage's clocked tail held off
+        target = f"{netlist.instance_path('xsa', second_stage_tail(circuits))}[delvto]"
+        first.add(f"let p0 = {target}", f"let pv = p0 + {STAGE2_OFF_V}", f"alter {target} = $&pv")
+        for label, difference in (("plus_alone", GAIN_INPUT), ("minus_alone", -GAIN_INPUT)):
+            set_input(first, difference)
+            first.add("tran 5p 4n", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                      f"wrdata amp_{label}.dat {vectors}", "destroy all")
+        first.add(f"alter {target} = $&p0")
     first.run()
     zero, moved = read_wrdata(folder / "amp_zero.dat"), read_wrdata(folder / "amp_probe.dat")
     time = vector(zero, "time")
@@ -591,8 +635,54 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
     nominal = {"offset_mean_v": -results["q:nominal"] / gain, "fixed_after_sae_s": fixed - start}
     if not delay:
         return offset, nominal
-    nominal |= {"stage1_gain": gain_first, "amp_delay_s": results["delay:nominal"]}
+    peak = first_stage_peak(read_wrdata(folder / "amp_plus_alone.dat"), read_wrdata(folder / "amp_minus_alone.dat"), vdd)
+    nominal |= {"stage1_gain": gain_first, "stage1_peak": peak, "amp_delay_s": results["delay:nominal"]}
     return offset + sensitivities("delay", "amp_delay", results["delay:nominal"], results, delay_table), nominal
+
+
+def stage2_check(folder, circuits, vdd, offset_terms):
+    """The offset move that one second-stage device's threshold causes: its sensitivity against a direct search.
+
+    The device is the second-stage one whose threshold carries the largest
+    share of the offset. Its threshold is moved by CHECK_SIGMAS of its sigma,
+    and the offset bench's search runs once with it and once without.
+    """
+    candidates = [term for term in offset_terms
+                  if term.parameter == "delvto" and term.device.startswith("xsa.") and stage_of(term.device, circuits) == "stage2"]
+    if not candidates:
+        raise SensError("no second-stage threshold among the offset terms")
+    term = max(candidates, key=lambda found: abs(found.contribution))
+    name = term.device.rsplit(".", 1)[-1]
+    device = next(found for found in netlist.subcircuit(circuits, "sense_amp").devices if found.name.lower() == name)
+    target = f"{netlist.instance_path('xsa', device)}[delvto]"
+    shift = CHECK_SIGMAS * term.sigma
+
+    search = (BENCHES / "offset_search.inc").read_text()
+    body = search[search.index(".control") + len(".control"):search.index(".endc")].strip().split("\n")
+    circuit = [f'.include "{BENCHES / "amp_fixture.inc"}"', f".csparam vsupply={vdd}", ".csparam search_v=0.04",
+               ".csparam call_s=4n", ".csparam max_step_s=30p", ".csparam step_v=0.2m"]
+    sessions = []
+    for label, move in (("check_nominal", 0.0), ("check_moved", shift)):
+        session = Session(folder, label, circuit)
+        if move:
+            session.add(f"let p0 = {target}", f"let pv = p0 + {move:.6e}", f"alter {target} = $&pv", f"let moved = {target} - p0")
+            session.report("moved", "moved")
+        session.add(*body)
+        session.report("vos", "vos")
+        sessions.append(session)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        nominal, moved = (result.result() for result in [pool.submit(session.run) for session in sessions])
+    for results in (nominal, moved):
+        if "vos" not in results:
+            raise SensError("a check search gave no offset")
+    if abs(moved.get("moved", 0.0) - shift) > 0.1 * shift:
+        raise SensError(f"{term.device} moved by {moved.get('moved')} instead of {shift:.4g}")
+    measured = (moved["vos"] - nominal["vos"]) * 1e-3
+    predicted = term.sensitivity * moved["moved"]
+    if measured == 0:
+        raise SensError(f"moving {term.device} did not move the searched offset")
+    return {"stage2_check_predicted_v": predicted, "stage2_check_searched_v": measured,
+            "stage2_check_err_pct": 100 * abs(predicted - measured) / abs(measured)}, term.device
 
 
 # --------------------------------------------------------------------------
@@ -604,8 +694,7 @@ def stage_of(device_label, circuits):
     name = device_label.rsplit(".", 1)[-1]
     for device in netlist.subcircuit(circuits, "sense_amp").devices:
         if device.name.lower() == name:
-            nodes = {device.drain.lower(), device.source.lower()}
-            if nodes & {"tail"} or (nodes & {"di", "dib"} and device.gate.lower() in ("sae", "dl", "dlb")):
+            if {device.drain.lower(), device.source.lower()} & FIRST_STAGE_NODES:
                 return "stage1"
             return "stage2"
     return "latch"
@@ -652,8 +741,11 @@ def main():
             timer_terms, window, timer_delay = timer.result()
 
     terms = cell_terms + timer_terms + amp_terms
+    check, checked = stage2_check(folder, circuits, vdd, [term for term in amp_terms if term.figure == "offset"])
+    print(f"second-stage check on {checked}", file=sys.stderr)
     estimator.write_sensitivities(folder / "sensitivities.csv", terms)
-    nominal = {**read, "cell_split_v": cell_split, "timer_window_s": window, "timer_delay_s": timer_delay, **amp_nominal}
+    nominal = {**read, "cell_split_v": cell_split, "timer_window_s": window, "timer_delay_s": timer_delay, **amp_nominal,
+               **check}
     estimator.write_nominal(folder / "nominal.csv", nominal)
     report(estimator.read_sensitivities(folder / "sensitivities.csv"), estimator.read_nominal(folder / "nominal.csv"), circuits)
 
@@ -688,6 +780,11 @@ def report(terms, nominal, circuits):
         "sigma_os_latch_mv": stages.get("latch", 0.0) ** 0.5 * 1e3,
         "offset_mean_mv": nominal["offset_mean_v"] * 1e3,
         "stage1_gain": nominal["stage1_gain"],
+        "stage1_peak": nominal["stage1_peak"],
+        "stage1_gain_ratio": nominal["stage1_gain"] / nominal["stage1_peak"],
+        "stage2_check_predicted_mv": nominal["stage2_check_predicted_v"] * 1e3,
+        "stage2_check_searched_mv": nominal["stage2_check_searched_v"] * 1e3,
+        "stage2_check_err_pct": nominal["stage2_check_err_pct"],
         "split_mv": split * 1e3,
         "slope_mv_ns": slope * 1e-6,
         "window_ns": nominal["window_ns"],

@@ -1,5 +1,5 @@
 * ==========================================================================
-* sense_amp_first_cut.sp  first cut's amplifier, kept for the sizing sweep
+* sense_amp_first_cut.sp  first cut's amplifier, drawn and swept
 * ==========================================================================
 
 .subckt sense_amp DL DLB SAE SAE_N SO SOB VDD VSS
