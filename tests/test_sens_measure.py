@@ -424,3 +424,21 @@ def test_alter_loop_reports_each_move_under_the_key_that_sensitivities_reads():
     assert session.control[first + 3] == "* measure xa.m1.delvto"
     assert session.control[first + 4] == "alter @n.xa.m1.nsg13_lv_nmos[delvto] = $&p0"
     assert "let pv = p0 + 1.000000e-03" in session.control
+
+
+# --------------------------------------------------------------------------
+# Runs that stop early
+# --------------------------------------------------------------------------
+
+def test_failed_runs_are_those_short_of_their_stop_or_unreported():
+    results = {"end:q:a": 1.0e-9, "end:q:b": 0.5e-9, "end:q:c": 0.9995e-9}
+    assert sens.failed_runs(results, ["q:a", "q:b", "q:c", "q:d"], 1.0e-9) == ["q:b", "q:d"]
+
+
+def test_check_ends_fails_on_a_short_run_and_on_no_stop():
+    good = {"stop:window:first": 8e-9, "end:window:first": 8e-9, "stop:window:x": 2e-9, "end:window:x": 2e-9}
+    sens.check_ends(good, "window")
+    with pytest.raises(sens.SensError):
+        sens.check_ends(good | {"end:window:x": 1e-9}, "window")
+    with pytest.raises(sens.SensError):
+        sens.check_ends({"end:window:first": 8e-9}, "window")

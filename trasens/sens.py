@@ -297,6 +297,48 @@ def alter_loop(session, table, measure):
         session.add(f"alter {target} = $&p0")
 
 
+def mark_end(run, label):
+    """Report how far the transient just run got, so that a run that stopped early is not read as a result."""
+    run.add("let tlast = time[length(time) - 1]")
+    run.report(f"end:{label}", "tlast")
+
+
+def failed_runs(results, labels, stop):
+    """Labels whose transient did not reach its stop time, or whose end was not reported."""
+    return [label for label in labels if results.get(f"end:{label}", 0.0) < 0.999 * stop]
+
+
+def check_ends(results, prefix):
+    """Fail on any run of a session whose transient stopped before the stop time that it reported."""
+    stops = {key.split(":", 2)[2]: value for key, value in results.items() if key.startswith(f"stop:{prefix}:")}
+    if not stops:
+        raise SensError(f"no {prefix} run reported its stop time")
+    short = [label for label, stop in stops.items() if failed_runs(results, [f"{prefix}:{label}"], stop)]
+    if short:
+        raise SensError(f"{prefix} runs stopped early: {', '.join(sorted(short))}")
+
+
+def rerun_failed(folder, name, circuit, setup, table, measure, results, stop, prefix):
+    """Rerun the perturbed runs that stopped early, each in a fresh ngspice session.
+
+    ngspice's operating point sometimes fails for one perturbed run late in a
+    long session and leaves that run's measure at a stale value; the same
+    run converges in a session of its own.
+    """
+    failed = [row[0] for row in table if failed_runs(results, [f"{prefix}:{row[0]}"], stop)]
+    for index, label in enumerate(failed):
+        row = next(row for row in table if row[0] == label)
+        print(f"note: {name} run {label} stopped early and is run again on its own", file=sys.stderr)
+        session = Session(folder, f"{name}_again{index}", circuit)
+        session.add(*setup)
+        alter_loop(session, [row], measure)
+        again = session.run()
+        if failed_runs(again, [f"{prefix}:{label}"], stop):
+            raise SensError(f"{name} run {label} stopped early twice")
+        results |= again
+    return results
+
+
 def sensitivities(prefix, figure, baseline, results, table, scale=1.0):
     """Terms of one figure: (perturbed - baseline) over the parameter's move, times scale."""
     terms = []
@@ -380,8 +422,9 @@ def cell_block(folder, circuits, constants, vdd, parameters=None, keep=None):
     session.add("save v(wl0) v(xcore.xslice.bl0) v(xcore.xslice.blb0)")
 
     def measure(run, label, stop="$tstop"):
-        run.add(f"tran 10p {stop}",
-                f"meas tran twl when v(wl0)={0.1 * vdd:.4f} fall=1",
+        run.add("let tlast = 0", f"tran 10p {stop}", f"let tstopv = {stop}", f'echo "SENS stop:split:{label} $&tstopv"')
+        mark_end(run, f"split:{label}")
+        run.add(f"meas tran twl when v(wl0)={0.1 * vdd:.4f} fall=1",
                 "meas tran vbl find v(xcore.xslice.bl0) at=$&twl",
                 "meas tran vblb find v(xcore.xslice.blb0) at=$&twl",
                 "let split = vbl - vblb")
@@ -389,13 +432,14 @@ def cell_block(folder, circuits, constants, vdd, parameters=None, keep=None):
 
     # The first run finds the stop time, and the baseline is run again to
     # it, because a run with another stop time takes other time steps.
-    measure(session, "first", "6n")
+    measure(session, "first", "6e-9")
     stop_after(session, ["twl"], 100e-12)
     session.add("destroy all")
     measure(session, "nominal")
     session.add("destroy all")
     alter_loop(session, table, lambda run, label: (measure(run, label), run.add("destroy all")))
     results = session.run()
+    check_ends(results, "split")
     if "split:nominal" not in results:
         raise SensError("the cell session gave no nominal split")
     return sensitivities("split", "split", results["split:nominal"], results, table), results["split:nominal"]
@@ -454,8 +498,9 @@ def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None):
     # VDD on the curved tail of the fall, the crossing moved with the time
     # steps, by up to 0.35 ps a run at a 10 ps step.
     def measure(run, label, stop="$tstop"):
-        run.add(f"tran 10p {stop}",
-                f"meas tran twlr when v(wl0)={0.5 * vdd:.4f} rise=1",
+        run.add("let tlast = 0", f"tran 10p {stop}", f"let tstopv = {stop}", f'echo "SENS stop:window:{label} $&tstopv"')
+        mark_end(run, f"window:{label}")
+        run.add(f"meas tran twlr when v(wl0)={0.5 * vdd:.4f} rise=1",
                 f"meas tran twlf when v(wl0)={0.5 * vdd:.4f} fall=1",
                 f"meas tran tsae when v(sae)={0.5 * vdd:.4f} rise=1",
                 "let window = twlf - twlr",
@@ -463,13 +508,14 @@ def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None):
         run.report(f"window:{label}", "window")
         run.report(f"delay:{label}", "delay")
 
-    measure(session, "first", "8n")
+    measure(session, "first", "8e-9")
     stop_after(session, ["twlf", "tsae"], 50e-12)
     session.add("destroy all")
     measure(session, "nominal")
     session.add("destroy all")
     alter_loop(session, table, lambda run, label: (measure(run, label), run.add("destroy all")))
     results = session.run()
+    check_ends(results, "window")
     for key in ("window:nominal", "delay:nominal"):
         if key not in results:
             raise SensError(f"the timer session gave no {key}")
@@ -585,8 +631,9 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
 
     def offset_run(run, label, difference):
         set_input(run, difference)
-        run.add(f"tran 5p {until:.4e} 0 10p", f"meas tran vso find v(so) at={fixed:.6e}", f"meas tran vsob find v(sob) at={fixed:.6e}",
-                "let q = vso - vsob")
+        run.add("let tlast = 0", f"tran 5p {until:.4e} 0 10p", f"meas tran vso find v(so) at={fixed:.6e}",
+                f"meas tran vsob find v(sob) at={fixed:.6e}", "let q = vso - vsob")
+        mark_end(run, f"q:{label}")
         run.report(f"q:{label}", "q")
         run.add("destroy all")
 
@@ -608,8 +655,9 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
 
         def delay_run(run, label):
             set_input(run, split)
-            run.add(f"tran 10p {until_dout:.4e}",
+            run.add("let tlast = 0", f"tran 10p {until_dout:.4e}",
                     f"meas tran tdout trig v(sae) val={vdd / 2:.4f} rise=1 targ v(dout) val={vdd / 2:.4f} rise=1")
+            mark_end(run, f"delay:{label}")
             run.report(f"delay:{label}", "tdout")
             run.add("destroy all")
 
@@ -627,6 +675,12 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
     for key in ("q:nominal", "q:probe") + (("delay:nominal",) if delay else ()):
         if key not in results:
             raise SensError(f"the amplifier session gave no {key}")
+    if failed_runs(results, ["q:nominal", "q:probe"], until) or (delay and failed_runs(results, ["delay:nominal"], until_dout)):
+        raise SensError("a nominal run of the amplifier stopped early")
+    setup = ["save v(so) v(sob) v(sae) v(dout)", *early]
+    results = rerun_failed(folder, "amp", circuit, setup, table, lambda run, label: offset_run(run, label, 0.0), results, until, "q")
+    if delay:
+        results = rerun_failed(folder, "amp_delay", circuit, setup, delay_table, delay_run, results, until_dout, "delay")
     gain = (results["q:probe"] - results["q:nominal"]) / probe
     if gain == 0:
         raise SensError("the amplifier shows no gain at the fixed time")
