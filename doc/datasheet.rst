@@ -81,8 +81,9 @@ latches. The table lists them.
 
 The simulated netlist (``top/trasens.sp``) holds one output bit, the
 critical column pair at the far end of the wordlines, with the rest of the
-bank as loads. It splits VDD into VDD_SEQ, VDD_TIMER and VDD_SLICE so that
-the energy bench can read each supply. VDD_LOAD feeds the leaf cells that
+bank as loads. It splits VDD into VDD_SEQ, VDD_TIMER, VDD_SLICE (bitlines,
+precharge and mux), VDD_AMP and VDD_LATCH so that the energy bench can read
+each supply. VDD_LOAD feeds the leaf cells that
 stand for the rest of the bank as loads, and is kept out of the energy
 sum.
 
@@ -149,8 +150,12 @@ decided, which opens the mux, so the input pair stops pulling the
 bitlines down.
 
 When CLK falls, PRE_N falls and precharges the bitlines, the data lines
-and the replica bitline. SAE and TDONE fall before the next rising edge,
-the amplifier's outputs return low, and the latch holds DOUT.
+and the replica bitline. SAE and TDONE fall before the next rising edge.
+SAE_N's rise clears the amplifier's outputs, ISO falls and reconnects the
+data lines, and only then are the amplifier's integrating nodes restored,
+so the data lines stay within 0.1 V of the rails. The latch holds DOUT.
+DOUT is the latch's own node, and at the slow corners it takes about
+1.5 ns after the decision to settle.
 
 3.2 Sleep and wake-up
 ---------------------
@@ -193,7 +198,7 @@ ns after the falling edge. The row and column latches are open while CLK
 is low, so an address that arrives there is carried through the latch
 (time borrowing), and the setup slack reads 0 at the latch inputs. The
 margin that the borrowing leaves is checked where the selects meet the
-enable. The table gives the flow's figures from run U.
+enable. The table gives the flow's figures from run AB, which match run U's.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +266,7 @@ wordline, wordline to SAE) is in the sens bench's table of section 6.
 .. figure:: tcq_corners.png
    :width: 600
 
-   Clock to data at each corner, worst of 32 reads, run U (schematic, routed sequencer).
+   Clock to data at each corner, worst of 32 reads, run AB (schematic, routed sequencer).
 
 5. Specification rows
 =====================
@@ -280,11 +285,12 @@ run are listed as not run, and stretch rows gate nothing. Note that
 clock_to_data and offset_sigma ask for the extracted core in the column,
 while their figures are still from the schematic (section 8).
 
-The figures come from run U, ``.ci/run`` on a clean clone of commit
-620ca87 with an empty HOME, with 8 jobs and fixed mismatch seeds,
-2026-12-26, 05:42 to 06:08 UTC. It ended SIGNOFF PASS for the drawn cells
-and SIGNOFF OPEN for the read path, with read energy and leakage unmet and
-on the pending list, and every planted fault caught.
+The figures come from run AB, ``.ci/run`` on a clean clone of commit
+844697c with an empty HOME and fixed mismatch seeds, 2026-12-26, 11:42 to
+about 12:40 UTC. It ended SIGNOFF PASS for the drawn cells, caught every
+planted fault, and left read energy, leakage, the offset row at ff_hot and
+the slice's current after the decision unmet; each stands on the pending
+list (section 9).
 
 .. include:: datasheet_results.rst
 
@@ -295,7 +301,7 @@ propagates from its sensitivities.
 .. figure:: offset_samples.png
    :width: 600
 
-   Amplifier offset at each corner, run U (schematic).
+   Amplifier offset at each corner, run AB (schematic).
 
 6. Yield estimate
 =================
@@ -311,7 +317,10 @@ Statistical Design Centering, section IV-A4).
 
 The offset sensitivities are read from SO minus SOB at a fixed time early
 in regeneration, divided by the gain of that quantity from the input, so
-that the second stage counts as much as it moves the decision. The
+that the second stage counts as much as it moves the decision. At every
+corner one second-stage device's threshold is moved by three sigmas and the
+offset search run with and without it, and the bench prints the first
+stage's gain at the trip against its own peak (README, section 4.1). The
 sensing margin is taken on the wordline's window:
 
 * sensing-margin Cpk is the mean split when the selected wordline falls
@@ -347,14 +356,14 @@ is Phi(-mu_split / sigma_total). The sigmas come from shortened
 sensitivity runs that move the threshold alone, on the amplifier's own
 devices, the timer's and replica cells' devices and the read cell's access
 device and pull-down, so sigma_total reads below the sens bench's margin
-sigma (43.1 against 47.4 mV at tt in run U). sigma_n is the amplifier's
+sigma (43.1 against 47.5 mV at tt in run AB). sigma_n is the amplifier's
 input-referred noise from a .noise analysis at an operating point held by
 kit resistors, integrated over the time from SAE to the decision. ngspice
 has no periodic noise analysis, so sigma_n is an estimate.
 
 The model bench runs the blocks through the sign-off netlist at each
 corner, with one whole read for comparison. The table gives its figures
-in run U. The margin error is the difference between the model's mean
+in run AB. The margin error is the difference between the model's mean
 split and the whole read's, which the specification bounds at 15%, and the
 failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
 
@@ -369,46 +378,47 @@ failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
      - sigma_n
      - Failures per read
    * - tt
-     - 650.8 mV
-     - 677.8 mV
-     - 4.1%
+     - 650.6 mV
+     - 678.7 mV
+     - 4.3%
      - 43.1 mV
-     - 0.30 mV
-     - 3.8e-56
+     - 0.29 mV
+     - 3.1e-56
    * - ss_cold
-     - 578.6 mV
-     - 606.3 mV
-     - 4.8%
+     - 576.6 mV
+     - 607.0 mV
+     - 5.3%
      - 57.3 mV
      - 0.25 mV
-     - 1.7e-26
+     - 1.6e-26
    * - ss_hot
-     - 523.3 mV
-     - 542.0 mV
-     - 3.6%
+     - 521.9 mV
+     - 542.7 mV
+     - 4.0%
      - 40.8 mV
-     - 0.41 mV
-     - 1.4e-40
+     - 0.40 mV
+     - 1.2e-40
    * - ff_hot
-     - 662.9 mV
-     - 678.9 mV
-     - 2.4%
-     - 28.2 mV
-     - 0.39 mV
-     - 1.9e-128
+     - 662.6 mV
+     - 681.6 mV
+     - 2.9%
+     - 28.4 mV
+     - 0.38 mV
+     - 9.3e-128
    * - sf_hot
-     - 483.6 mV
-     - 496.4 mV
-     - 2.7%
+     - 483.3 mV
+     - 497.3 mV
+     - 2.9%
      - 32.5 mV
-     - 0.44 mV
-     - 5.2e-53
+     - 0.42 mV
+     - 4.2e-53
 
 ``make failrate`` runs the model bench on the tt process at 1.08, 1.20 and
 1.32 V and -40, 27 and 125 C, and writes ``doc/failrate.csv`` (one line a
 point) and the map below. The CSV and the map are from run V, ``make
-failrate`` on the same sources as run U. The worst point is 1.08 V and
--40 C, with 7.9e-33 failures per read.
+failrate`` on commit 620ca87, with the first cut's amplifier, and were not
+rerun for the revision. The worst point is 1.08 V and -40 C, with 7.9e-33
+failures per read.
 
 .. figure:: failrate.png
    :width: 600
@@ -418,16 +428,18 @@ failrate`` on the same sources as run U. The worst point is 1.08 V and
 8. Drawn core
 =============
 
-The precharge, column mux and sense amplifier of one column pair are drawn
-by ``make layout`` from the kit's PCells, two bitcell pitches wide, and
-judged alone in ``signoff/core.toml`` from their extracted netlists. In
-run U they pass DRC and LVS, their rows are met at every corner (section
+The precharge, column mux and the first cut's sense amplifier of one column
+pair are drawn by ``make layout`` from the kit's PCells, two bitcell pitches
+wide, and judged alone in ``signoff/core.toml`` from their extracted
+netlists. The read path's revised amplifier is not drawn yet, so the drawn
+amplifier is judged against the first cut's netlist. In run AB they pass
+DRC and LVS, their rows are met at every corner (section
 5), and both planted faults are caught. The input pair is a
 two-dimensional common centroid with a dummy at each end, the latch and
 reset pairs are mirrored, and DL and DLB run side by side between the same
 neighbours.
 
-The table gives the size of each drawn cell in run U.
+The table gives the size of each drawn cell in run AB.
 
 .. list-table::
    :header-rows: 1

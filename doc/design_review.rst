@@ -323,3 +323,160 @@ OpenSTA at the slow and fast corners. The table lists the findings.
      - None in the logic. The datasheet requires RST_N to be released in
        the low half of the clock with REN low.
      - Datasheet, section 3.
+
+6. Review of the read path on the schematic
+===========================================
+
+The read path at commit 04f1237 was read as a whole, with one read's
+waveforms at tt, ff_hot and ss_cold from the energy bench, a 200-sample run
+of the offset bench at ff_hot, a probe of the first stage's gain and a trial
+of the drawn cells in the column; a reviewer who had no part in the plan's
+revision then read it. The table gives each finding (U0 to U8), what was
+done, and what now covers it. Figures of the read path are from run AB
+(README, section 3) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U0
+     - The isolated data line was lifted to 1.61 V at ff_hot when DI was
+       restored before ISO fell.
+     - medium
+     - Clocked output reset on SAE_N, and a DI restore that waits for SAE,
+       SO and SOB to be low (design failure log, section 3.10).
+     - Column bench, ``dl_above_vdd_mv`` and ``dl_below_vss_mv``, rows
+       data_lines_above_vdd and data_lines_below_vss (100 mV, every corner);
+       ``tests/test_column_leakage.py``.
+   * - U1
+     - A PMOS decision stage would leave both decision devices on against
+       the latch after the decision.
+     - high
+     - The PMOS decision stage was not taken (design failure log, section
+       3.7). In the ratioed stage DI falls to VSS after the decision and
+       turns the output reset devices off.
+     - Column bench, ``slice_ua_after_decision``, row
+       slice_current_after_decision (5 uA, every corner).
+   * - U2
+     - A quartered second stage misses the offset row.
+     - high
+     - Confirmed by trials (12.6 mV propagated at half width, 19.8 mV at a
+       quarter); the second stage keeps the first cut's sizes.
+     - Sensitivity bench's per-device offset shares; sweep points r2 and r3
+       (``make pareto``).
+   * - U3
+     - Sensitivities read from DI minus DIB miss the second stage.
+     - medium
+     - They are read from SO minus SOB. At every corner the second-stage
+       device with the largest threshold share is moved by three sigmas and
+       the offset search runs with and without it.
+     - Sensitivity bench, ``stage2_check_err_pct`` (0.1 to 2.0% over the
+       five corners in run AB); row offset_sees_stage2.
+   * - U4
+     - A 15% gate on 30 samples fails by chance one time in four.
+     - medium
+     - The propagated sigma is compared with 200 fixed-seed samples at tt
+       and ff_hot, outside CI.
+     - ``make offset_mc``; pending row offset-200 until its runs end.
+   * - U5
+     - The timer's budget was out of reach.
+     - medium
+     - The named savings were measured: stopping the replica bitline at the
+       detector's trip cost 13 fJ more than it saved, and the SAE_N load is
+       unchanged with the second stage (design failure log, section 4.6).
+     - Energy bench, ``e_timer_pj``; pending row read_energy.
+   * - U6
+     - The offset row passes by its draw.
+     - high
+     - Confirmed: seven variants of the amplifier drew 6.79 to 10.55 mV at
+       ff_hot on the row's samples (design failure log, section 3.9).
+     - ``make offset_mc``; the offset row; pending list.
+   * - U7
+     - A first-stage gain of 4 at the trip is out of reach at ff_hot.
+     - high
+     - The target is 80% of the first stage's own peak; the bench prints
+       both and their ratio.
+     - Sensitivity bench, ``stage1_gain``, ``stage1_peak`` and
+       ``stage1_gain_ratio``; pending row stage1-gain while a corner misses.
+   * - U8
+     - The drawn amplifier misses clock to data in the column.
+     - high
+     - Not built here: the drawn core is still the first cut's, and the
+       column benches simulate the schematics.
+     - Pending row drawn-core.
+
+7. Review of the amplifier's revision
+=====================================
+
+The revision of section 3.8 of the design failure log (ratioed second stage
+kept, output reset on SAE_N, DI restore after both outputs) replaces the
+plan's PMOS decision stage, so it was reviewed before it was built, by a
+reviewer who had no part in it and was given only the specification, the
+plan's revision after the drawn core and the proposed change. The reviewer
+built small decks of its own. The proposal then had the second stage at
+half width, which V1 to V3 rejected; the table gives the findings and what
+was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At half width the second stage's offset share at ff_hot rose from
+       8.8 to 13.1 mV.
+     - high
+     - The second stage keeps the first cut's areas.
+     - Sensitivity bench per-device table; ``make offset_mc``; offset row.
+   * - V2
+     - The idle amplifier drew 27.4 nA at ff_hot, half of it through two
+       series PMOS tails.
+     - high
+     - A single 8/0.3 um tail is kept for speed; the amplifier draws 41 nA
+       idle, from the tail and the output reset devices' gate current
+       (design failure log, section 4.7).
+     - Leakage bench, ``i_amp_na``; pending row leakage.
+   * - V3
+     - The energy claim came from the fixture, not the energy bench.
+     - high
+     - Energy is quoted from the energy bench's split supplies only.
+     - Energy bench, ``e_amp_pj``; pending row read_energy.
+   * - V4
+     - A four-deep restore left DI at 0.90 V of 1.08 V at ss_hot at the
+       next SAE.
+     - medium
+     - The restore is three devices deep. With 0.6 um devices a trial
+       column run at ff_hot showed DI within 1 mV of VDD 2.5 ns after the
+       restore began; the 0.4 um restore taken was not measured there.
+     - Not printed by any bench: pending row di-restore.
+   * - V5
+     - Unequal loads on SO and SOB gave a mean offset of 4.6 mV.
+     - medium
+     - The two restore stacks take SO and SOB in opposite orders.
+     - Sensitivity bench, ``offset_mean_mv``; no row holds it.
+   * - V6
+     - Clock to data with the drawn core would miss 3.5 ns.
+     - medium
+     - Not built here.
+     - Pending row drawn-core.
+   * - V7
+     - The proposal's figures did not use the bench's definitions.
+     - low
+     - The README quotes the sensitivity bench's figures.
+     - README, sections 3 and 4.
+   * - V8
+     - Replacing the plan's items dropped checks (SAE_N fall time, gate
+       area at VDD between reads).
+     - low
+     - The data-line and post-decision rows stand. SAE_N's fall time and the
+       gate-area rule are not printed.
+     - Pending rows sae-n-fall and idle-gate-area.

@@ -11,9 +11,12 @@ runs named are those of the README's results (runs A, B, D, E and G), run F
 of the crossing runs, and run C:
 ``signoff sim`` of the offset bench at tt and ff_hot, the leakage bench at
 ff_hot and the energy bench at tt on commit 9f4852b, the first committed
-cut, on 2026-12-25. Figures marked as from a trial run come from runs on
-circuits, or copies of them, that no commit holds; their logs were not
-kept, and no commit reproduces them.
+cut, on 2026-12-25. Runs AA and AB are ``.ci/run`` on clean clones of
+commits 3d2d385 and 844697c with an empty HOME (README, section 3). Figures
+marked as from a trial run come from runs on circuits, or copies of them,
+that no commit holds, or from ``signoff sim`` runs of one bench while the
+design was changing; their logs were not kept, and no commit reproduces
+them.
 
 1. Sequencer
 ============
@@ -200,6 +203,79 @@ input at which the decision turns, where the latch resolves slowly and
 the first stage's gain has collapsed further. Not yet mended: the next
 step is to read the sensitivities at the moment the latch decides.
 
+3.7 Second stage with PMOS decision devices
+-------------------------------------------
+
+The plan's revision moved the decision onto PMOS devices whose gates take
+DI and DIB, in series with the latch PMOS under a clocked PMOS tail, so
+that the second stage would decide while the input pair is still
+saturated. Trial runs on copies of the amplifier in the offset bench's
+fixture (mux, real timer, seven load amplifiers and the output latch,
+inputs at VDD and 4 mV below) showed the opposite. In this kit |V_Tp| is
+about V_Tn, so the decision devices conduct only once DI has fallen to
+0.47 V at tt, 0.37 V at ss_cold and 0.64 V at ff_hot, where the first
+stage's differential output has already collapsed. Over eight sizings the
+first stage gained 0.16 to 0.84 at the trip, against its own peak of 2.7 to
+9.9 with the second stage's tail held off. One sizing (4/0.2 um decision
+pair) gave an offset sigma of 8.93 mV at ff_hot over the offset row's 30
+samples (8.54 mV propagated) and SAE to DOUT of 2.35 ns at ss_hot, against
+1.58 ns for the first cut in the same fixture, which puts clock to data
+near 3.9 ns. It drew a third of the first cut's charge (112 against 362 fC
+a read at tt in the fixture). The form stays in the sizing sweep as a
+family of its own (``benches/pareto/sense_amp_pmos.sp``), and the read path
+keeps the ratioed second stage of section 3.8.
+
+3.8 Revised amplifier
+---------------------
+
+The first cut's ratioed second stage trips where the latch PMOS current
+overcomes the output reset devices, which in the same fixture came at 0.89
+(tt), 0.93 (ff_hot), 0.84 (ss_hot) and 0.56 (ss_cold) of the first stage's
+own peak gain: near the peak already, except at ss_cold, where it trips
+before the peak. The revision keeps it and changes what surrounds it: a
+first-stage tail of two short devices in series (leakage, section 4.7), a
+clocked output reset on SAE_N and a DI restore that waits for both outputs
+(section 3.10), and a 4 um SAE_N pull-up in the timer. Trials of smaller
+second stages did not hold the offset or the speed. At half and a quarter
+of the widths the charge fell to 169 and 137 fC a read in the fixture, but
+the propagated offset sigma at ff_hot rose to 12.6 and 19.8 mV. Latch PMOS
+of 0.6 um length, or two PMOS tails in series, moved the trip to a tenth or
+a quarter of the peak and slowed SAE to DOUT at ss_hot by 0.5 to 1.5 ns. A
+wider input pair (10/0.5 um) raised the gain at the trip at ff_hot from 2.7
+to 3.5 but raised the propagated sigma too (10.0 against 9.4 mV with the
+same second stage), because the latch PMOS then carried more. The second
+stage keeps the first cut's sizes.
+
+3.9 Offset row decided by its draw
+----------------------------------
+
+The offset row's 30 fixed-seed samples draw every device of its fixture in
+netlist order, so a change of one device gives the amplifier another set of
+draws. Seven trial variants of the amplifier, differing by one to six small
+devices and with propagated sigmas within 6% of each other, gave 6.79 to
+10.55 mV at ff_hot over the row's samples. The first cut gave 6.91 mV there,
+8.08 mV over 200 samples on another seed, and 8.81 mV propagated. A design
+whose sigma is near 8 mV therefore passes or fails the row by its draw, and
+the 200-sample runs of ``make offset_mc`` judge it (README, section 4).
+Lowering the sigma itself needs more area on the latch PMOS and the output
+reset devices (section 3.8), which the clock-to-data row does not leave
+room for on the schematic, and the drawn core will take more of it.
+
+3.10 Data line lifted above VDD
+-------------------------------
+
+After the decision the isolation pair leaves DL and DLB floating, and the
+input pair pulls them down to 0.2 to 0.7 V. When DI was restored in the low
+half, the input pair's channel charge lifted the floating data line above
+VDD before ISO fell: 305 to 399 mV above VDD over the five corners in the
+column bench on the first cut (a trial ``make column`` on a copy of commit
+abf2e2a). Fix: small clocked devices reset SO and SOB when SAE_N rises, so
+ISO falls first, and DI is restored by PMOS stacks gated by SAE, SO and SOB,
+so it rises only once both outputs are low. The restore is then coupled
+into a data line that is reconnected to its precharged bitline through the
+mux, and its speed sets the lift: 0.6 um restore devices gave 116 mV at
+ff_hot, 0.3 um 76 mV, in trial column runs. The restore uses 0.4 um.
+
 4. Whole read path
 ==================
 
@@ -326,6 +402,86 @@ than the wordlines, and SAE carried the timer's replica stage for ISO.
 Without the dummy cells and the replica stage a trial run at ss_hot gave
 -62 ps.
 
+4.6 Read energy, attempt 3
+--------------------------
+
+The energy bench now splits the slice's supply into the bitlines (columns,
+precharge and mux), the amplifier and the output latch. On the first cut at
+tt it gave sequencer 0.92, timer 0.70, bitlines 0.33, amplifiers 2.23 and
+output latches 0.33 pJ (a trial run on a copy of commit abf2e2a): the eight
+amplifiers took half of the read. Each saving was named and measured before
+it was kept:
+
+* In the low half the restored DI turned the output reset devices on while
+  SAE_N, rising through a 1 um pull-up into eight 8 um tails, still held
+  the second-stage tail half on. Resetting the outputs on SAE_N and
+  restoring DI only after both outputs are low (section 3.10), with a 4 um
+  SAE_N pull-up, took the amplifiers from 2.23 to 1.29 pJ. The pull-up
+  itself costs the timer about 0.05 pJ.
+* Stopping the replica bitline at the detector's trip (RWL through a NAND2
+  with DET_N) cost 13 fJ more than it saved, because the NAND's gates on
+  TSTART and DET_N outweigh the replica bitline's swing. It was not kept.
+* Smaller second-stage tails, the other timer saving named, need a smaller
+  second stage, which the offset row does not allow (section 3.8).
+
+Run AB gives 3.43 pJ (sequencer 0.92, timer 0.77, bitlines 0.32, amplifiers
+1.25, output latches 0.17 pJ), against 4.50 pJ in run U. What stands in the way: the amplifier's second
+stage keeps the first cut's areas for the offset row, so its tail's gate
+charge on SAE_N and its crowbar current before the trip remain, and DI and
+DIB still fall to VSS after each decision. The sequencer's 0.92 pJ (clock
+tree, latches and routed wires) was not reworked. This is the third attempt;
+the row stands open with this figure.
+
+4.7 Column leakage, attempt 3
+-----------------------------
+
+The table gives the idle current of the revised amplifier alone at ff_hot
+(SAE low, SAE_N high, DL and DLB at VDD, mean over 0.8 to 1 us of a
+transient), found by replacing one group of devices at a time with minimum
+devices in a trial deck of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - State between reads
+     - Current
+   * - output reset devices XMN5, XMN6 (1.65 um2 each)
+     - gate at VDD over a grounded channel
+     - 20.4 nA
+   * - second-stage tail XMPT (8/0.3 um)
+     - off, full supply across it
+     - 16.5 nA
+   * - first-stage tail, restore stacks, latch devices
+     - two off devices in series, or no voltage across
+     - 4.5 nA
+   * - input pair, clocked output reset
+     - on, channel near its gate or at ground with a small gate
+     - under 0.05 nA
+   * - whole amplifier
+     -
+     - 41.4 nA
+
+The first cut's 0.5/0.5 um first-stage tail took 25 nA; two 0.5/0.13 um
+devices in series take about 1 nA, and the amplifier fell from 65.7 to
+41.6 nA in the leakage bench. Run AB gives 65.8 nA (cells 19.8, amplifier 41.4, output latch 4.6 nA),
+against 109 nA in run U. What stands in the
+way: the output reset devices carry 3.5 mV each of the offset at ff_hot and
+their gates sit at VDD over a grounded channel between reads (about 6 nA per
+um2), and the second-stage tail must stay short and wide for the trip and
+clock to data (section 3.8). The PMOS decision stage has neither current
+but misses clock to data (section 3.7). The output latch took 23.9 nA. It is now a NAND latch whose set-side node is
+DOUT itself, every NMOS that is off between reads has a second off NMOS in
+series, and every PMOS that is off alone has a channel long enough for
+under 1 nA at ff_hot. Its idle current at ff_hot is 4.69 nA with DOUT high
+and 4.60 nA with DOUT low, from the device current vectors of a trial bench
+of its own: the two ISO pull-ups 0.91 nA each, the input inverters 0.55 nA
+each, the set and reset pull-ups up to 0.91 nA, the keepers 0.24 to 0.72 nA.
+A variant at 3.7 nA left ISO 180 to 270 ps later at the slow corners
+(section 3.5 ties ISO's timing to the offset), and was not taken; SO to DOUT
+and SO to ISO moved by at most 30 ps at ss_cold and ss_hot. This is the third
+attempt; the row stands open with the figure above.
+
 5. Sign-off runs
 ================
 
@@ -386,3 +542,16 @@ sixteen precharge units' gates. Fix: TSTART carries the wire alone, and a
 gate-only PMOS of the precharge units' area loads PRE_N. One nominal run of
 the fixture at tt then gave 0.4425 ns, against 0.4432 ns from the core's
 cell fixture.
+
+5.5 Stale delay from a failed operating point
+---------------------------------------------
+
+In run AA (``.ci/run`` on a clean clone of commit 3d2d385) the sensitivity
+bench gave a clock-to-data sigma of 1097 ps at ss_cold and a global Cpk of
+0.12 there. One perturbed run of the amplifier's delay session (the clocked
+output reset's threshold) failed at its operating point late in the
+session, ngspice went on, and the bench read that run's delay as 0. The
+same run converged in a session of its own. Fix: every run of the bench
+reports how far its transient got. An amplifier run that stopped early is
+run again in a fresh session, and fails the bench if it stops early again;
+a short run of the cell or timer sessions fails the bench at once.
