@@ -382,7 +382,8 @@ done, and what now covers it. Figures of the read path are from run AB
      - medium
      - The propagated sigma is compared with 200 fixed-seed samples at tt
        and ff_hot, outside CI.
-     - ``make offset_mc``; pending row offset-200 until its runs end.
+     - ``make offset_mc``: 9.80 mV at ff_hot and 5.14 mV at tt over
+       200 samples (runs AD and AE), propagated -5% and -8%.
    * - U5
      - The timer's budget was out of reach.
      - medium

@@ -256,7 +256,9 @@ devices and with propagated sigmas within 6% of each other, gave 6.79 to
 10.55 mV at ff_hot over the row's samples. The first cut gave 6.91 mV there,
 8.08 mV over 200 samples on another seed, and 8.81 mV propagated. A design
 whose sigma is near 8 mV therefore passes or fails the row by its draw, and
-the 200-sample runs of ``make offset_mc`` judge it (README, section 4).
+the 200-sample runs of ``make offset_mc`` judge it: the revised amplifier
+gives 9.80 mV at ff_hot and 5.14 mV at tt over 200 samples (runs AD and AE,
+README, section 4.2), against 9.31 and 4.71 mV propagated.
 Lowering the sigma itself needs more area on the latch PMOS and the output
 reset devices (section 3.8), which the clock-to-data row does not leave
 room for on the schematic, and the drawn core will take more of it.

@@ -113,7 +113,9 @@ clone of commit 844697c with an empty HOME, 2026-12-26, 11:42 to about
 time. It ended SIGNOFF PASS for the drawn cells and SIGNOFF FAIL for the
 read path, because the pending list it ran with still named the first
 cut's open rows; every figure failing there stands on today's pending
-list. Run AA, the same check on commit 3d2d385 (the revised amplifier with
+list. Run AC, the same check on commit fedcb10 (this list, the sens
+bench's rerun of runs that stop early, and the documents), ended SIGNOFF
+OPEN with every figure equal to run AB's. Run AA, the same check on commit 3d2d385 (the revised amplifier with
 the first cut's output latch), gave the same figures within a few
 picoseconds and tenths of a percent except where the latch enters: leakage
 85.1 nA, read energy 3.59 pJ, and 1.47 uA for the slice's current after
@@ -231,6 +233,7 @@ The table gives the run times.
 | `.ci/run`, run T, clean clone of 9e5f31b, empty HOME | 1807 s (spec check 1558 s, faults 177 s) |
 | `.ci/run`, run U, clean clone of 620ca87, empty HOME | 1573 s (build, flow, pytest and the drawn cells about 70 s, spec check of the read path 1387 s, its faults 115 s) |
 | `.ci/run`, run AB, clean clone of 844697c, empty HOME, on a machine shared with other runs | spec check of the read path 2610 s; not a CI time, because other runs held most of the cores |
+| `.ci/run`, run AC, clean clone of fedcb10, empty HOME, beside the two 200-sample offset runs at the lowest priority | 2131 s (spec check of the read path 1901 s, its faults 147 s), over the 30-minute aim; the sens bench's timer session took 851 s at tt against 286 s alone |
 | one corner of the sens bench at tt, `signoff sim` with the sens bench of 620ca87, beside two model runs | 765 s in its six sessions, 271 s from the start of the whole read to the end of the amplifier's sessions |
 | one corner of the model bench at tt, `signoff sim` on 620ca87, beside another model run | about 50 s (its whole read, the longest chain), 139 s in its seven sessions |
 
@@ -313,7 +316,7 @@ a favourable draw: over 200 samples the first cut gave 8.08 mV, and seven
 trial variants of the amplifier gave 6.8 to 10.6 mV on the row's samples
 (design failure log, section 3.9). The second stage's share at ff_hot
 (8.6 mV) is the first cut's; a smaller second stage raises it and a larger
-one is slower (section 3.8 of the log). OFFSET_MC_TEXT The read cell's own
+one is slower (section 3.8 of the log). Over 200 fixed-seed samples of `make offset_mc` (seed 1, samples apart from the row's), the offset sigma is 9.80 mV at ff_hot and 5.14 mV at tt (runs AD and AE, `make offset_mc` on the sources of commit 844697c, 11:43 to 13:35 UTC, partly beside runs AB and AC), so the propagated sigma reads -5% and -8% against them, inside the 15% that the method allows; their means are 0.62 and 0.70 mV. The read cell's own
 spread (30 to 58 mV) dominates the margin, because the split at the
 wordline's fall is 0.48 to 0.66 V, so global Cpk hardly moves with the
 amplifier's sizing.
