@@ -174,7 +174,12 @@ def test_repeated_or_empty_figure_fails(text, tmp_path):
 def test_summary_of_a_failed_run():
     good = "sens ff_hot: sigma_os_mv=8.5444, cpk_global=6.5674\nrow margin_cpk, met on the schematic: 6.56736\n"
     pareto.check_summary(good, "sens", "ff_hot", "cpk_global", "log")
-    for text in ("sens ff_hot: python3 -m trasens.sens exited with 1: sens: no result; see command.log\n",
+    # signoff shortens a long line; the figure is then read from the command's log
+    shortened = "sens ff_hot: sigma_os_mv=9.3123, stage1_gain=2.7087, sigma_wl_sae_ps=4.9817 and 4 more\n"
+    pareto.check_summary(shortened, "sens", "ff_hot", "cpk_global", "log")
+    for text in ("sens ff_hot: sigma_os_mv=9.3123, and 4 more\n",
+                 "sens ff_hot: python3 -m trasens.sens exited with 1: sens: no result and 2 more\n",
+                 "sens ff_hot: python3 -m trasens.sens exited with 1: sens: no result; see command.log\n",
                  "offset ff_hot mismatch: 2 of 30 runs failed: ngspice stopped; see run.log\n", ""):
         with pytest.raises(RunError):
             pareto.check_summary(text, text.split(" ")[0] or "sens", "ff_hot", "cpk_global", "log")

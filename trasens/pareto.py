@@ -248,12 +248,20 @@ def run_signoff(words, tree, out, base=None):
 
 
 def check_summary(text, bench, corner, figure, log):
-    """signoff's line for the bench at the corner must give the figure, or the run failed."""
+    """signoff's line for the bench at the corner must give the figure, or the run failed.
+
+    signoff shortens a long line to its first figures and 'and N more'; such
+    a line passes here when it starts with figures and names no failure, and
+    the caller reads the figure itself from the command's log.
+    """
     lines = [line for line in text.split("\n") if re.match(rf"{bench} {corner}( mismatch)?: ", line)]
     if len(lines) != 1:
         raise RunError(f"{log}: no line of bench {bench} at {corner}")
-    if " runs failed: " in lines[0] or not re.search(rf"(?:: |, ){figure}=[-+]?[0-9.]", lines[0]):
-        raise RunError(f"{log}: {bench} at {corner} failed: {lines[0].split(': ', 1)[1][:300]}")
+    body = lines[0].split(": ", 1)[1]
+    shortened = re.fullmatch(r"(\w+=[-+]?[0-9.][^,]*, )+\w+=[-+]?[0-9.]\S* and \d+ more", body) is not None
+    named = re.search(rf"(?:^|, ){figure}=[-+]?[0-9.]", body) is not None
+    if " runs failed: " in lines[0] or not (named or shortened):
+        raise RunError(f"{log}: {bench} at {corner} failed: {body[:300]}")
 
 
 def read_figures(log, names):
