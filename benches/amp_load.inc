@@ -5,40 +5,15 @@
 * The deck that includes it gives the sources: VDD, VSS, VLD (the load
 * amplifiers), VAMP (the amplifier and its latch), BLS and BLBS (the
 * bitline drives), PRE_IN and EN_IN (precharge and wordline enable).
+* The bitlines with the mux and the amplifier with its latch are in
+* amp_inputs.inc and amp_outputs.inc, in their places in the netlist (the
+* offset bench's mismatch draws follow the order of the devices).
 * SAE and SAE_N come from the real timer and ISO from the latch, so the mux
 * opens after the decision as it does in the column.
 
 .include ../top/replica_column.sp
 
-* --------------------------------------------------------------------------
-* Bitlines
-* --------------------------------------------------------------------------
-
-* source impedance, about 1 kOhm
-XRBL0  BLS  BL0  VSS rppd w=0.5u l=2u
-XRBLB0 BLBS BLB0 VSS rppd w=0.5u l=2u
-XRBL1  VDD  BL1  VSS rppd w=0.5u l=2u
-XRBLB1 VDD  BLB1 VSS rppd w=0.5u l=2u
-
-* bitline loads, 16 cells and 61 um at 0.2 fF/um plus junctions
-XCBL0  BL0  VSS cparasitic c=20f
-XCBLB0 BLB0 VSS cparasitic c=20f
-XCBL1  BL1  VSS cparasitic c=20f
-XCBLB1 BLB1 VSS cparasitic c=20f
-
-* --------------------------------------------------------------------------
-* Column mux, column 0 selected
-* --------------------------------------------------------------------------
-
-XTIE  HI VDD VSS sg13g2_tiehi
-XTLO  LO VDD VSS sg13g2_tielo
-XBSEL0 SEL0_N LO VDD VSS sg13g2_buf_4
-XBSEL1 SEL1_N HI VDD VSS sg13g2_buf_4
-XMUX BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N ISO DL DLB VDD colmux
-
-* data lines, 10 um at 0.2 fF/um
-XCDL  DL  VSS cparasitic c=2f
-XCDLB DLB VSS cparasitic c=2f
+.include amp_inputs.inc
 
 * --------------------------------------------------------------------------
 * Timer, driven as the sequencer drives it
@@ -82,14 +57,4 @@ XCSAEN SAE_N VSS cparasitic c=7.6f
 * isolation wire, 10 um back from the latch
 XCISO  ISO   VSS cparasitic c=2f
 
-* --------------------------------------------------------------------------
-* Amplifier, latch and flip-flop load
-* --------------------------------------------------------------------------
-
-XSA  DL DLB SAE SAE_N SO SOB VAMP VSS sense_amp
-XOL  SO SOB DOUT ISO VAMP VSS outlatch
-
-* DOUT wire, 20 um at 0.2 fF/um
-XCDOUT DOUT VSS cparasitic c=4f
-VCLK CLK 0 0
-XFF  Q CLK DOUT VDD VDD VSS sg13g2_dfrbpq_1
+.include amp_outputs.inc

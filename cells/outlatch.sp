@@ -40,8 +40,10 @@ XMNR2 RM   SOB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
 * the stored state on Q and QB.
 
 * set side
-* 0.9 nA off, SO to DOUT in time
-XMPD  DOUT SN   VDD  VDD sg13_lv_pmos w=0.3u  l=0.35u
+* about 1.8 nA off; at 0.3 um DOUT was still 0.11 V short of VDD 1 ns
+* after the decision at ss_hot, and the slice drew 9.4 uA then (design
+* failure log, section 4.8)
+XMPD  DOUT SN   VDD  VDD sg13_lv_pmos w=0.6u  l=0.35u
 * keeper, 0.33 nA off, short enough to keep QB light
 XMKD  DOUT QB   VDD  VDD sg13_lv_pmos w=0.15u l=0.7u
 * minimum, it only cuts the pull-down while SN is low

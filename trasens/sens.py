@@ -49,6 +49,9 @@ GAIN_INPUT = 5e-3
 # the sequencer's cells that the cell and timer sessions simulate
 TAIL = "seq_tail.spice"
 
+# SAE and SAE_N of the amplifier's nominal run, for its offset and delay sessions
+ENABLES = "amp_enables.inc"
+
 
 class SensError(RuntimeError):
     """A simulation that failed, or a result that is missing."""
@@ -486,13 +489,15 @@ def timer_devices(circuits):
     return devices
 
 
-def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None):
-    """Spread of the wordline's window and of its WL to SAE delay against the timer path's devices."""
+def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None, parts=1):
+    """Spread of the wordline's window and of its WL to SAE delay against the timer path's devices.
+
+    parts > 1 shares the devices among that many ngspice sessions side by
+    side, each with its own first and nominal runs, and each device's terms
+    are taken against its own session's nominal run.
+    """
     devices = [(path, device) for path, device in timer_devices(circuits) if keep is None or keep(path, device)]
     table = perturbations(devices, constants, STEP["timer"], parameters)
-    session = Session(folder, "timer", [f'.include "{folder / TAIL}"', f'.include "{BENCHES / "sens" / "timer.inc"}"',
-                                        ".tran 10p 8n"])
-    session.add("save v(wl0) v(sae)")
 
     # Both edges are read at half VDD, where they are steep. Read at 10% of
     # VDD on the curved tail of the fall, the crossing moved with the time
@@ -508,20 +513,35 @@ def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None):
         run.report(f"window:{label}", "window")
         run.report(f"delay:{label}", "delay")
 
-    measure(session, "first", "8e-9")
-    stop_after(session, ["twlf", "tsae"], 50e-12)
-    session.add("destroy all")
-    measure(session, "nominal")
-    session.add("destroy all")
-    alter_loop(session, table, lambda run, label: (measure(run, label), run.add("destroy all")))
-    results = session.run()
-    check_ends(results, "window")
-    for key in ("window:nominal", "delay:nominal"):
-        if key not in results:
-            raise SensError(f"the timer session gave no {key}")
-    terms = sensitivities("window", "window", results["window:nominal"], results, table)
-    terms += sensitivities("delay", "timer_delay", results["delay:nominal"], results, table)
-    return terms, results["window:nominal"], results["delay:nominal"]
+    def part(name, rows):
+        session = Session(folder, name, [f'.include "{folder / TAIL}"', f'.include "{BENCHES / "sens" / "timer.inc"}"',
+                                         ".tran 10p 8n"])
+        session.add("save v(wl0) v(sae)")
+        measure(session, "first", "8e-9")
+        stop_after(session, ["twlf", "tsae"], 50e-12)
+        session.add("destroy all")
+        measure(session, "nominal")
+        session.add("destroy all")
+        alter_loop(session, rows, lambda run, label: (measure(run, label), run.add("destroy all")))
+        results = session.run()
+        check_ends(results, "window")
+        for key in ("window:nominal", "delay:nominal"):
+            if key not in results:
+                raise SensError(f"the timer session {name} gave no {key}")
+        terms = sensitivities("window", "window", results["window:nominal"], results, rows)
+        terms += sensitivities("delay", "timer_delay", results["delay:nominal"], results, rows)
+        return terms, results["window:nominal"], results["delay:nominal"]
+
+    if parts == 1:
+        return part("timer", table)
+    shares = [table[index::parts] for index in range(parts)]
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        done = [result.result() for result in
+                [pool.submit(part, f"timer_{chr(ord('a') + index)}", rows) for index, rows in enumerate(shares)]]
+    windows, delays = {round(window, 16) for _, window, _ in done}, {round(delay, 16) for _, _, delay in done}
+    if len(windows) != 1 or len(delays) != 1:
+        raise SensError(f"the timer sessions' nominal runs differ: windows {sorted(windows)}, delays {sorted(delays)}")
+    return [term for terms, _, _ in done for term in terms], done[0][1], done[0][2]
 
 
 def first_stage_gain(plus, minus, vdd):
@@ -565,18 +585,62 @@ def first_stage_peak(plus, minus, vdd):
     return float(numpy.max(output[chosen] / change[chosen]))
 
 
+# largest gap between a recorded enable and its PWL copy
+ENABLE_TOLERANCE_V = 1e-3
+
+
+def corners_of(time, values, tolerance):
+    """Indices of the points that keep a piecewise-linear copy within tolerance of every point (Ramer-Douglas-Peucker)."""
+    kept, spans = {0, len(time) - 1}, [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inside = numpy.arange(first + 1, last)
+        line = values[first] + (values[last] - values[first]) * (time[inside] - time[first]) / (time[last] - time[first])
+        worst = int(numpy.argmax(numpy.abs(values[inside] - line)))
+        if abs(values[inside][worst] - line[worst]) > tolerance:
+            kept.add(int(inside[worst]))
+            spans += [(first, int(inside[worst])), (int(inside[worst]), last)]
+    return sorted(kept)
+
+
+def write_enables(path, data):
+    """VSAE and VSAEN as PWL sources of a run's SAE and SAE_N, within ENABLE_TOLERANCE_V of every point of the run.
+
+    Every corner of a PWL source is a breakpoint of the transient, so a
+    source with all the run's points would hold the time step at the
+    recorded run's steps; the copy keeps only the points that its shape needs.
+    """
+    time = vector(data, "time")
+    lines = []
+    for source, node, name in (("VSAE", "SAE", "v(sae)"), ("VSAEN", "SAE_N", "v(sae_n)")):
+        values = vector(data, name)
+        lines.append(f"{source} {node} 0 pwl(")
+        lines.extend(f"+ {time[index]:.6e} {values[index]:.6f}" for index in corners_of(time, values, ENABLE_TOLERANCE_V))
+        lines.append("+ )")
+    Path(path).write_text("* SAE and SAE_N of the amplifier's nominal run (written by trasens.sens)\n" + "\n".join(lines) + "\n")
+
+
 def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=("sense_amp", "outlatch"), delay=True):
-    """Input-referred offset and SAE to DOUT delay against the amplifier's and latch's devices.
+    """Input-referred offset against the amplifier's devices, and SAE to DOUT delay against its and the latch's.
 
     split is the input of the delay runs, and is not used without them.
 
     The offset is read from SO minus SOB at a fixed time early in
     regeneration, so the second stage's devices count, and is referred to
-    the input by the same quantity's gain from the input.
+    the input by the same quantity's gain from the input. The output latch
+    only loads SO and SOB: its devices carried 0.07 mV of the 9.31 mV
+    offset sigma at ff_hot and under 0.01 mV at ss_cold (run AC), so the
+    offset runs move the amplifier's devices only, and the delay runs those
+    of every block named.
     """
     circuit = [f'.include "{BENCHES / "amp_fixture.inc"}"', ".tran 5p 4n"]
+    # the offset and delay sessions: the amplifier, its mux and latch, with
+    # SAE and SAE_N from the nominal run below
+    driven = [f'.include "{BENCHES / "sens" / "amp_driven.inc"}"', f'.include "{folder / ENABLES}"', ".tran 5p 4n"]
     probe = 0.2e-3
-    vectors = "v(so) v(sob) v(sae) v(dout) v(xsa.di) v(xsa.dib) v(dl) v(dlb)"
+    vectors = "v(so) v(sob) v(sae) v(sae_n) v(dout) v(xsa.di) v(xsa.dib) v(dl) v(dlb)"
 
     def set_input(run, difference):
         high, low = vdd, vdd - abs(difference)
@@ -609,6 +673,7 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
         first.add(f"alter {target} = $&p0")
     first.run()
     zero, moved = read_wrdata(folder / "amp_zero.dat"), read_wrdata(folder / "amp_probe.dat")
+    write_enables(folder / ENABLES, zero)
     time = vector(zero, "time")
     change = (vector(moved, "v(so)") - vector(moved, "v(sob)")) - (vector(zero, "v(so)") - vector(zero, "v(sob)"))
     start = first_crossing(time, vector(zero, "v(sae)"), vdd / 2, "rise")
@@ -616,9 +681,9 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
 
     instances = {"sense_amp": "xsa", "outlatch": "xol"}
     devices = [found for block in blocks for found in instance_devices(circuits, block, instances[block])]
-    table = perturbations(devices, constants, STEP["amp"], parameters)
-    session = Session(folder, "amp", circuit)
-    session.add("save v(so) v(sob) v(sae) v(dout)", *early)
+    table = perturbations(instance_devices(circuits, "sense_amp", instances["sense_amp"]), constants, STEP["amp"], parameters)
+    session = Session(folder, "amp", driven)
+    session.add("save v(so) v(sob) v(sae) v(dout)")
 
     # The offset runs stop soon after the fixed time, with time steps of
     # 10 ps at most: against 5 ps, every offset sigma moved by 0.2% or less
@@ -662,8 +727,8 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
             run.add("destroy all")
 
         delay_table = perturbations(devices, constants, STEP["amp_delay"], parameters)
-        delay_session = Session(folder, "amp_delay", circuit)
-        delay_session.add("save v(so) v(sob) v(sae) v(dout)", *early)
+        delay_session = Session(folder, "amp_delay", driven)
+        delay_session.add("save v(so) v(sob) v(sae) v(dout)")
         delay_run(delay_session, "nominal")
         alter_loop(delay_session, delay_table, delay_run)
 
@@ -677,10 +742,10 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
             raise SensError(f"the amplifier session gave no {key}")
     if failed_runs(results, ["q:nominal", "q:probe"], until) or (delay and failed_runs(results, ["delay:nominal"], until_dout)):
         raise SensError("a nominal run of the amplifier stopped early")
-    setup = ["save v(so) v(sob) v(sae) v(dout)", *early]
-    results = rerun_failed(folder, "amp", circuit, setup, table, lambda run, label: offset_run(run, label, 0.0), results, until, "q")
+    setup = ["save v(so) v(sob) v(sae) v(dout)"]
+    results = rerun_failed(folder, "amp", driven, setup, table, lambda run, label: offset_run(run, label, 0.0), results, until, "q")
     if delay:
-        results = rerun_failed(folder, "amp_delay", circuit, setup, delay_table, delay_run, results, until_dout, "delay")
+        results = rerun_failed(folder, "amp_delay", driven, setup, delay_table, delay_run, results, until_dout, "delay")
     gain = (results["q:probe"] - results["q:nominal"]) / probe
     if gain == 0:
         raise SensError("the amplifier shows no gain at the fixed time")
@@ -776,9 +841,9 @@ def main():
 
     write_tail(folder, circuits)
 
-    # The cell and timer sessions run beside the read and amplifier sessions,
-    # each ngspice on one thread, so a corner takes about as long as its
-    # longest chain (read, then amplifier) instead of the sum of all four.
+    # The cell session and the timer's two sessions run beside the read and
+    # amplifier sessions, each ngspice on one thread, so a corner takes about
+    # as long as its longest chain instead of the sum of all of them.
     # The sizing sweep (make pareto) names an earlier run at the same corner
     # in TRASENS_SENS_BASE and takes the cell's and the timer's terms from it.
     base = os.environ.get("TRASENS_SENS_BASE")
@@ -787,7 +852,7 @@ def main():
             cell_terms, cell_split, timer_terms, window, timer_delay = base_blocks(Path(base))
         else:
             cell = pool.submit(cell_block, folder, circuits, constants, vdd)
-            timer = pool.submit(timer_block, folder, circuits, constants, vdd)
+            timer = pool.submit(timer_block, folder, circuits, constants, vdd, parts=2)
         read = read_path(folder, vdd)
         amp_terms, amp_nominal = amp_block(folder, circuits, constants, vdd, read["split_v"])
         if not base:
@@ -831,7 +896,6 @@ def report(terms, nominal, circuits):
         "sigma_os_dw_mv": by_parameter.get("w", 0.0) * 1e3,
         "sigma_os_stage1_mv": stages.get("stage1", 0.0) ** 0.5 * 1e3,
         "sigma_os_stage2_mv": stages.get("stage2", 0.0) ** 0.5 * 1e3,
-        "sigma_os_latch_mv": stages.get("latch", 0.0) ** 0.5 * 1e3,
         "offset_mean_mv": nominal["offset_mean_v"] * 1e3,
         "stage1_gain": nominal["stage1_gain"],
         "stage1_peak": nominal["stage1_peak"],
