@@ -484,6 +484,23 @@ A variant at 3.7 nA left ISO 180 to 270 ps later at the slow corners
 and SO to ISO moved by at most 30 ps at ss_cold and ss_hot. This is the third
 attempt; the row stands open with the figure above.
 
+4.8 Slice current after the decision
+-----------------------------------
+
+Run AB gave 9.43 uA at ss_hot 1 ns after the decision, against the project
+row's 5 uA (ss_cold 5.57, sf_hot 6.24 uA). Read from run AC's column
+waveforms at ss_hot, pattern 0: at that moment the bitlines' supply drew
+0.06 uA and the amplifier's 0.7 to 0.8 uA, and the output latch's 8.5 to
+8.7 uA after every read of 1, with DOUT at 0.97 V of 1.08 V, and 2.8 uA
+after every read of 0, with DOUT at 0.18 V. Cause: the latch's set-side
+pull-up XMPD, 0.3/0.35 um for leakage (section 4.7), charged DOUT, the
+flip-flop's D pin and 4 fF of wire slowly at the slow corners, and the
+latch's gates on DOUT conducted while it was still short of VDD. Fix: XMPD
+0.6/0.35 um, about 0.9 nA more idle current at ff_hot. Trial column runs of
+pattern 0 (run AG, on a copy of commit 97a794e with that one change) gave
+3.98 uA at ss_hot, 2.42 uA at ss_cold and 3.37 uA at sf_hot, DOUT at 1.064
+V 1 ns after each read of 1 at ss_hot, and clock to data 3.30 ns there.
+
 5. Sign-off runs
 ================
 

@@ -19,7 +19,7 @@ SLICE = "v(xtop.xcore.xslice"
 # --------------------------------------------------------------------------
 
 def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews=None, droops=None, resets=None,
-               releases=None, decides=None, afters=None):
+               releases=None, decides=None, afters=None, falls=None, restores=None):
     """Waveforms of an ideal run: DOUT follows each read after its delay."""
     sequence = readorder.reads(pattern)
     time = numpy.arange(0, readorder.edge_ns(len(sequence)) * 1e-9 + 1e-12, 5e-12)
@@ -32,6 +32,7 @@ def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews
     bitlines = {name: numpy.full_like(time, VDD) for name in ("bl0", "blb0", "bl1", "blb1")}
     outputs = {name: numpy.zeros_like(time) for name in ("so", "sob")}
     data_lines = {name: numpy.full_like(time, VDD) for name in ("dl", "dlb")}
+    integrators = {name: numpy.full_like(time, VDD) for name in ("xsa.di", "xsa.dib")}
     supplies = {name: numpy.zeros_like(time) for name in SHARES}
     for index, (edge, (row, col, value, _)) in enumerate(zip(edges, sequence)):
         clock[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
@@ -45,6 +46,12 @@ def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews
         fire = edge + 2e-9 - (skews or {}).get(index, 50e-12)
         sae[(time >= fire) & (time < edge + PERIOD / 2)] = VDD
         sae_n[(time >= fire) & (time < edge + (resets or {}).get(index, 4e-9))] = 0.0
+        # SAE_N falls linearly over 50 ps unless told otherwise
+        fall = (falls or {}).get(index, 50e-12)
+        ramp = (time >= fire) & (time < fire + fall)
+        sae_n[ramp] = VDD * (1 - (time[ramp] - fire) / fall)
+        # DI stands this far below VDD until just after the wordline rises
+        integrators["xsa.di"][(time >= edge) & (time < edge + 1.1e-9)] = VDD - (restores or {}).get(index, 0.0)
 
         # the low bitline falls 0.2 V in the window, the high one droops after SAE
         low, high = (f"bl{col}", f"blb{col}") if value == 0 else (f"blb{col}", f"bl{col}")
@@ -75,7 +82,7 @@ def column_run(pattern=0, delays=None, glitch=None, flip=None, wrong=None, skews
     data = {"time": time, "v(clk_in)": clock, "v(dout)": dout, "v(pat)": numpy.full_like(time, pattern),
             "v(xtop.pre_n)": precharge_off,
             "v(xtop.xcore.rwl)": numpy.zeros_like(time), "v(xtop.xcore.sae)": sae, "v(xtop.xcore.sae_n)": sae_n}
-    data |= {f"v(xtop.xcore.xslice.{name})": line for name, line in (bitlines | outputs | data_lines).items()}
+    data |= {f"v(xtop.xcore.xslice.{name})": line for name, line in (bitlines | outputs | data_lines | integrators).items()}
     data |= supplies
     data |= {f"v(xtop.wl{row})": line for row, line in wordlines.items()}
     for col in range(readorder.COLUMNS):
@@ -243,10 +250,31 @@ def test_data_lines_before_the_first_edge_do_not_count():
     assert figures["dl_below_vss_mv"] == pytest.approx(-1000.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["i(vslice)", "i(vamp)", "i(vlatch)", f"{SLICE}.dlb)", f"{SLICE}.so)"])
+@pytest.mark.parametrize("name", ["i(vslice)", "i(vamp)", "i(vlatch)", f"{SLICE}.dlb)", f"{SLICE}.so)", f"{SLICE}.xsa.di)",
+                                  f"{SLICE}.xsa.dib)"])
 def test_run_without_a_new_vector_fails(name):
     data = column_run()
     del data[name]
+    with pytest.raises(WaveformError):
+        column.judge(data, VDD)
+
+
+def test_sae_n_fall_and_restore_of_a_clean_run():
+    figures = column.judge(column_run(), VDD)
+    assert figures["sae_n_fall_ps"] == pytest.approx(40.0, abs=1.0)
+    assert figures["di_below_vdd_at_wl_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow, quick", [(3, 5), (5, 3)])
+def test_worst_sae_n_fall_and_restore_in_both_orders(slow, quick):
+    figures = column.judge(column_run(falls={slow: 400e-12, quick: 20e-12}, restores={slow: 0.15, quick: 0.01}), VDD)
+    assert figures["sae_n_fall_ps"] == pytest.approx(320.0, abs=2.0)
+    assert figures["di_below_vdd_at_wl_mv"] == pytest.approx(150.0, abs=1e-6)
+
+
+def test_sae_n_that_never_falls_fails():
+    data = column_run()
+    data["v(xtop.xcore.sae_n)"] = numpy.full_like(data["time"], VDD)
     with pytest.raises(WaveformError):
         column.judge(data, VDD)
 

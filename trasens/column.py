@@ -18,6 +18,7 @@ WORDLINE_OFF = 0.1
 WORDLINE_ON = 0.1
 PRECHARGE_OFF = 0.9
 SAE_N_READY = 0.9
+SAE_N_FALL = (0.9, 0.1)
 CURRENT_AFTER_NS = 1.0
 CURRENT_SPAN_NS = 0.2
 SLICE = "v(xtop.xcore.xslice"
@@ -88,6 +89,26 @@ def window(time, data, vdd, edge, period, row, column):
     return off - fire, droop, edge + period - reset
 
 
+def sae_n_fall(time, data, vdd, edge, period):
+    """SAE_N's fall from 90% to 10% of VDD in one read."""
+    sae_n = vector(data, "v(xtop.xcore.sae_n)")
+    high, low = SAE_N_FALL
+    start = first_crossing(time, sae_n, high * vdd, "fall", edge, edge + period)
+    return first_crossing(time, sae_n, low * vdd, "fall", start, edge + period) - start
+
+
+def integrators_restored(time, data, vdd, edge, period, row):
+    """How far the lower of the amplifier's DI and DIB stands below VDD when the read's wordline rises through 10% of VDD.
+
+    The restore must have brought both back from the read before by then,
+    or the read starts with an offset of its own. Later in the read the
+    data lines' split couples onto DI and DIB through the input pair, so
+    SAE's own rise is too late a moment to judge the restore.
+    """
+    opened = first_crossing(time, vector(data, f"v(xtop.wl{row})"), WORDLINE_ON * vdd, "rise", edge, edge + period / 2)
+    return vdd - min(value_at(time, vector(data, f"{SLICE}.xsa.{name})"), opened) for name in ("di", "dib"))
+
+
 def precharge_lead(time, data, vdd, edge, period):
     """Time from PRE_N reaching 90% of VDD to the first wordline passing 10% of VDD in one read.
 
@@ -135,10 +156,12 @@ def judge(data, vdd):
     dout = vector(data, "v(dout)")
 
     # data, clock to data and the slice's current, which counts in the warm-up read too
-    wrong, delays, skews, droops, margins, leads, currents = 0, [], [], [], [], [], []
+    wrong, delays, skews, droops, margins, leads, currents, falls, restores = 0, [], [], [], [], [], [], [], []
     for edge, (row, column, expected, measured) in zip(edges, sequence):
         read = int(numpy.interp(edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9, time, dout) > vdd / 2)
         currents.append(slice_current(time, data, decision(time, data, vdd, edge, period) + CURRENT_AFTER_NS * 1e-9))
+        falls.append(sae_n_fall(time, data, vdd, edge, period))
+        restores.append(integrators_restored(time, data, vdd, edge, period, row))
         if not measured:
             continue
         skew, droop, margin = window(time, data, vdd, edge, period, row, column)
@@ -181,6 +204,8 @@ def judge(data, vdd):
         "sae_n_margin_ns": min(margins) * 1e9,
         "pre_n_lead_ps": min(leads) * 1e12,
         "slice_ua_after_decision": max(currents) * 1e6,
+        "sae_n_fall_ps": max(falls) * 1e12,
+        "di_below_vdd_at_wl_mv": max(restores) * 1e3,
         "dl_above_vdd_mv": (highest - vdd) * 1e3,
         "dl_below_vss_mv": -lowest * 1e3,
     }

@@ -646,15 +646,10 @@ def amp_block(folder, circuits, constants, vdd, split, parameters=None, blocks=(
         high, low = vdd, vdd - abs(difference)
         run.add(f"alter vbl dc = {high if difference >= 0 else low:.6f}", f"alter vblb dc = {low if difference >= 0 else high:.6f}")
 
-    # The fixture releases precharge at 0.5 ns and the enable at 1 ns. Each
-    # run here starts them 0.7 ns sooner, which moved SAE by exactly 0.7 ns
-    # and left SO at SAE unchanged at tt, and saves a fifth of the run time.
-    early = [f"alter @vpre[pwl] = [ 0 0 0.05n 0 0.15n {vdd:.4f} ]", f"alter @ven[pwl] = [ 0 0 0.3n 0 0.4n {vdd:.4f} ]"]
-
     # fixed time, and with the delay runs the first stage's gain and DOUT's
     # time, nominal
     first = Session(folder, "amp_gain", circuit)
-    first.add(f"save {vectors}", *early)
+    first.add(f"save {vectors}")
     inputs = (("zero", 0.0), ("probe", probe))
     if delay:
         inputs += (("plus", GAIN_INPUT), ("minus", -GAIN_INPUT), ("read", split))
@@ -779,7 +774,7 @@ def stage2_check(folder, circuits, vdd, offset_terms):
     search = (BENCHES / "offset_search.inc").read_text()
     body = search[search.index(".control") + len(".control"):search.index(".endc")].strip().split("\n")
     circuit = [f'.include "{BENCHES / "amp_fixture.inc"}"', f".csparam vsupply={vdd}", ".csparam search_v=0.04",
-               ".csparam call_s=4n", ".csparam max_step_s=30p", ".csparam step_v=0.2m"]
+               ".csparam call_s=3.3n", ".csparam max_step_s=30p", ".csparam step_v=0.2m"]
     sessions = []
     for label, move in (("check_nominal", 0.0), ("check_moved", shift)):
         session = Session(folder, label, circuit)

@@ -6,7 +6,7 @@
 * replica column and the seven other amplifiers on SAE and SAE_N are the
 * same in every run, so these sessions leave them out and drive SAE and
 * SAE_N with the waveforms that the session's nominal run of the whole
-* fixture (amp_fixture.inc, early start) gave. The session includes those
+* fixture (amp_fixture.inc) gave. The session includes those
 * two sources, VSAE and VSAEN, from its own folder. A moved device of this
 * amplifier changes the load on SAE by under an eighth of it, which is
 * left out here.
