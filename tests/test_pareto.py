@@ -196,3 +196,37 @@ def test_energy_from_an_ngspice_log(tmp_path):
     log.write_text("e_timer_pj          =  7.00782e-01\n")
     with pytest.raises(RunError):
         pareto.read_measure(log, "e_read_pj")
+
+
+# --------------------------------------------------------------------------
+# Table
+# --------------------------------------------------------------------------
+
+def test_failed_point_stands_in_the_table_without_figures(tmp_path):
+    first, second = points_from(POINT + POINT.replace('"f1"', '"f2"'), tmp_path)
+    figures = {"ff_hot": {"cpk_global": 6.5, "sigma_os_mv": 9.3, "stage1_gain": 2.7, "stage1_peak": 2.6,
+                          "tcq_nominal_ns": 1.6},
+               "ss_cold": {"cpk_global": 3.2, "sigma_os_mv": 3.6, "stage1_gain": 4.6, "stage1_peak": 9.9,
+                           "tcq_nominal_ns": 3.0}}
+    rows = [pareto.screen_row(first, figures, 3.4),
+            pareto.failed_row(second, RunError("sens at ss_cold failed:\n the inputs are not apart"))]
+    path = tmp_path / "sweep.csv"
+    pareto.write_table(rows, ["ff_hot", "ss_cold"], path)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# written by trasens/pareto.py") and "has no figures" in lines[0]
+    assert lines[1].split(",")[-1] == "status"
+    assert lines[2].startswith("f1,first_cut,3.4,3.2,ss_cold,9.3,") and lines[2].endswith(",ran")
+    assert lines[3].startswith("f2,first_cut,,,,,,,,")
+    assert lines[3].endswith("failed: sens at ss_cold failed: the inputs are not apart")
+
+
+def test_finished_runs_are_found_only_when_whole(tmp_path):
+    out = tmp_path / "energy"
+    assert pareto.finished_energy(out) is None
+    (tmp_path / "energy.log").write_text("energy tt: e_read_pj=3.4, e_timer_pj=0.7\n")
+    assert pareto.finished_energy(out) is None
+    (out / "spec" / "energy" / "tt").mkdir(parents=True)
+    (out / "spec" / "energy" / "tt" / "run.log").write_text("e_read_pj           =  3.41000e+00\n")
+    assert pareto.finished_energy(out) == pytest.approx(3.41)
+    (tmp_path / "energy.log").write_text("energy tt: 1 of 1 runs failed: ngspice stopped; see run.log\n")
+    assert pareto.finished_energy(out) is None

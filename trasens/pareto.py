@@ -48,7 +48,7 @@ GENERATED = ("build/seq.spice", "build/seq_routed.spice", "benches/*_stimulus.in
              "benches/pair_contents.inc")
 
 TABLE_COLUMNS = ("point", "family", "e_read_pj", "cpk_global", "worst_corner", f"sigma_os_mv_{OFFSET_CORNER}",
-                 f"stage1_gain_{OFFSET_CORNER}", f"stage1_peak_{OFFSET_CORNER}", "tcq_nominal_ns", "sizes")
+                 f"stage1_gain_{OFFSET_CORNER}", f"stage1_peak_{OFFSET_CORNER}", "tcq_nominal_ns", "sizes", "status")
 CONFIRM_COLUMNS = ("point", "family", "corner", "offset_sigma_mv", "sigma_os_mv", "difference_pct", "cpk_global")
 
 NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -389,12 +389,20 @@ def screen_row(point, figures, energy):
             f"sigma_os_mv_{OFFSET_CORNER}": figures[OFFSET_CORNER]["sigma_os_mv"],
             f"stage1_gain_{OFFSET_CORNER}": figures[OFFSET_CORNER]["stage1_gain"],
             f"stage1_peak_{OFFSET_CORNER}": figures[OFFSET_CORNER]["stage1_peak"],
-            "tcq_nominal_ns": figures[worst]["tcq_nominal_ns"], "sizes": point.sizes_text}
+            "tcq_nominal_ns": figures[worst]["tcq_nominal_ns"], "sizes": point.sizes_text, "status": "ran"}
+
+
+def failed_row(point, error):
+    """A table row for a point whose runs failed: no figures, and the failure in its status."""
+    reason = " ".join(str(error).split())
+    return {**{column: "" for column in TABLE_COLUMNS}, "point": point.name, "family": point.family,
+            "sizes": point.sizes_text, "status": f"failed: {reason[:240]}"}
 
 
 def write_table(rows, corners, path):
     with Path(path).open("w", newline="") as handle:
-        handle.write(f"# written by trasens/pareto.py from make pareto, screening corners {' and '.join(corners)}\n")
+        handle.write(f"# written by trasens/pareto.py from make pareto, screening corners {' and '.join(corners)}; "
+                     "a point whose runs failed has no figures and says why in its status\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(TABLE_COLUMNS)
         for row in rows:
@@ -479,44 +487,64 @@ def sweep(arguments):
     if OFFSET_CORNER not in corners:
         raise PointsError(f"the table gives the offset and the first stage's gain at {OFFSET_CORNER}, so screen there")
 
-    # one copy of the project for every run, taken before any starts
-    if RUNS.exists():
+    # One copy of the project for every run, taken before any starts. With
+    # --reuse, the copies and every run that finished stay from the sweep
+    # before, and only the rest run.
+    if RUNS.exists() and not arguments.reuse:
         shutil.rmtree(RUNS)
-    RUNS.mkdir(parents=True)
-    copy_project(RUNS / BASE_TREE)
+    RUNS.mkdir(parents=True, exist_ok=True)
+    if not (RUNS / BASE_TREE).is_dir():
+        copy_project(RUNS / BASE_TREE)
     for point in points:
-        copy_project(RUNS / point.name / "tree", point)
+        if not (RUNS / point.name / "tree").is_dir():
+            copy_project(RUNS / point.name / "tree", point)
 
-    _, failed = run_all(arguments.jobs, lambda corner: sens_run(RUNS / BASE_TREE, base_folder(corner), corner, "the design"),
-                        corners, "base run at")
+    def base(corner):
+        return (arguments.reuse and finished_sens(base_folder(corner), corner)) or \
+            sens_run(RUNS / BASE_TREE, base_folder(corner), corner, "the design")
+
+    _, failed = run_all(arguments.jobs, base, corners, "base run at")
     if failed:
         raise RunError(f"the design's base run failed at {', '.join(failed)}, so no point was run")
 
     def screen(name):
         point = choose(points, [name])[0]
         folder = RUNS / name
-        energy = energy_run(folder / "tree", folder / "energy", name)
-        figures = {corner: sens_run(folder / "tree", folder / f"sens_{corner}", corner, name, base_tables(corner).resolve())
+        energy = (arguments.reuse and finished_energy(folder / "energy")) or energy_run(folder / "tree", folder / "energy", name)
+        figures = {corner: (arguments.reuse and finished_sens(folder / f"sens_{corner}", corner)) or
+                   sens_run(folder / "tree", folder / f"sens_{corner}", corner, name, base_tables(corner).resolve())
                    for corner in corners}
         return screen_row(point, figures, energy)
 
     results, failed = run_all(arguments.jobs, screen, [point.name for point in points], "point")
-    if failed:
-        raise RunError(f"{len(failed)} of {len(points)} points failed ({', '.join(failed)}); no table was written")
-
-    rows = [results[point.name] for point in points]
+    rows = [results[point.name] if point.name in results else failed_row(point, failed[point.name]) for point in points]
     write_table(rows, corners, arguments.table)
+    ran = [row for row in rows if row["status"] == "ran"]
     if design not in results:
         print(f"pareto: no design point among the points run ({design or f'no {DESIGN_FAMILY} point'}), "
               "so none is marked", flush=True)
-    draw_front(rows, design, arguments.picture)
-    print(f"pareto: wrote {arguments.table} and {arguments.picture}; front: "
-          f"{', '.join(row['point'] for row in front(rows))}", flush=True)
+    if ran:
+        draw_front(ran, design, arguments.picture)
+        print(f"pareto: wrote {arguments.table} and {arguments.picture}; front: "
+              f"{', '.join(row['point'] for row in front(ran))}", flush=True)
+    if failed:
+        raise RunError(f"{len(failed)} of {len(points)} points failed ({', '.join(failed)}); they stand in "
+                       f"{arguments.table} without figures, and the front is drawn from the other {len(ran)}")
 
 
 # --------------------------------------------------------------------------
 # Confirmation at every corner
 # --------------------------------------------------------------------------
+
+def finished_energy(out):
+    """A finished energy run's read energy, else None."""
+    log = out.with_name(out.name + ".log")
+    try:
+        check_summary(log.read_text(errors="replace"), "energy", ENERGY_CORNER, "e_read_pj", log)
+        return read_measure(out / "spec" / "energy" / ENERGY_CORNER / "run.log", "e_read_pj")
+    except (RunError, OSError):
+        return None
+
 
 def finished_sens(out, corner):
     """A sens run's figures when its folder holds a finished run, else None."""
@@ -582,6 +610,8 @@ def main(argv=None):
     screening.add_argument("--only", nargs="+", help="run these points alone")
     screening.add_argument("--table", default="doc/pareto.csv")
     screening.add_argument("--picture", default="doc/pareto.png")
+    screening.add_argument("--reuse", action="store_true",
+                           help="keep the copies and the finished runs of the sweep before, and run only the rest")
 
     confirming = commands.add_parser("confirm", help="named points at every corner, with the offset row's samples")
     confirming.add_argument("names", nargs="+", metavar="NAME")
