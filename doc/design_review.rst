@@ -458,7 +458,9 @@ was done.
      - The restore is three devices deep. With 0.6 um devices a trial
        column run at ff_hot showed DI within 1 mV of VDD 2.5 ns after the
        restore began; the 0.4 um restore taken was not measured there.
-     - Not printed by any bench: pending row di-restore.
+     - Column bench, ``di_below_vdd_at_wl_mv`` (DI and DIB as each read's
+       wordline opens), project row integrators_restored; pending while
+       over its 10 mV.
    * - V5
      - Unequal loads on SO and SOB gave a mean offset of 4.6 mV.
      - medium
@@ -478,6 +480,7 @@ was done.
      - Replacing the plan's items dropped checks (SAE_N fall time, gate
        area at VDD between reads).
      - low
-     - The data-line and post-decision rows stand. SAE_N's fall time and the
-       gate-area rule are not printed.
-     - Pending rows sae-n-fall and idle-gate-area.
+     - The data-line and post-decision rows stand. The column bench prints
+       SAE_N's fall time; the gate-area rule is not printed.
+     - Column bench, ``sae_n_fall_ps``, project row sae_n_fall (pending while
+       over its 250 ps); pending row idle-gate-area.

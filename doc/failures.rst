@@ -574,3 +574,39 @@ same run converged in a session of its own. Fix: every run of the bench
 reports how far its transient got. An amplifier run that stopped early is
 run again in a fresh session, and fails the bench if it stops early again;
 a short run of the cell or timer sessions fails the bench at once.
+
+5.6 CI over its 30 minutes again
+--------------------------------
+
+Run AC took 2131 s, and the CI run of the submission at commit 0a249bb 1941
+s, against the 30 minutes that CI is given. Cause: the sensitivity bench
+had grown to about 1180 s of CPU a corner (run AH: ``signoff sim`` at tt on
+the sources of commit 0a249bb, beside the sizing sweep), and every one of
+its amplifier runs simulated the whole fixture (the timer, the replica
+column, seven more amplifiers and their muxes, about 400 devices) to move
+one device of one amplifier; the new output latch's 21 devices were moved
+in the offset runs as well as in the delay runs. A first try drove SAE and
+SAE_N of a fixture without those blocks from PWL copies of every point of
+the nominal run: each run then took 1752 time points against 258, because
+every corner of a PWL source is a breakpoint, and was only 15% quicker.
+Fix (commits 488baf7 and 4f65d28):
+
+- the amplifier's offset and delay sessions simulate the amplifier, its
+  mux, latch and DOUT load alone (``benches/sens/amp_driven.inc``), with
+  SAE and SAE_N from the session's nominal run of the whole fixture,
+  copied within 1 mV by the fewest points (about 50 a source): 0.55 s a run
+  against 1.76 s, and at tt every offset sigma within 0.2% and clock-to-data
+  sigma 1% higher (run AI against run AH);
+- the offset runs move the amplifier's devices only: the latch's carried
+  0.07 mV of 9.31 mV at ff_hot and under 0.01 mV at ss_cold (run AC);
+- the timer's 222 runs are shared between two sessions side by side, with
+  the same figures (run AJ against run AI);
+- the amplifier fixture releases precharge and the enable 0.7 ns sooner and
+  the offset search reads its call at 3.3 ns instead of 4 ns: over the
+  offset row's 30 samples every searched offset at ss_cold came out the
+  same, and one of 30 at ff_hot moved by one 0.16 mV halving step, sigma
+  9.33 against 9.32 mV (run AK against run AC).
+
+The sensitivity bench then took 699 s of CPU at tt (run AJ), and the offset
+bench 549 and 598 s of CPU for the 30 samples at ff_hot and ss_cold (run
+AK, both beside the sizing sweep).

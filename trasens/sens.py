@@ -409,6 +409,23 @@ def stop_after(run, moments, margin):
     run.add(f"let tend = {latest} + {margin:.3e}", 'set tstop = "$&tend"')
 
 
+def stepped_runs(session, measure, first_stop, moments, margin, table, prefix):
+    """A first run that finds the stop time, the nominal run to it, one run for each row of the table; the results.
+
+    The baseline is run again to the stop time, because a run with another
+    stop time takes other time steps.
+    """
+    measure(session, "first", first_stop)
+    stop_after(session, moments, margin)
+    session.add("destroy all")
+    measure(session, "nominal")
+    session.add("destroy all")
+    alter_loop(session, table, lambda run, label: (measure(run, label), run.add("destroy all")))
+    results = session.run()
+    check_ends(results, prefix)
+    return results
+
+
 def cell_block(folder, circuits, constants, vdd, parameters=None, keep=None):
     """Split at the wordline's fall against the read cell's six devices.
 
@@ -433,16 +450,7 @@ def cell_block(folder, circuits, constants, vdd, parameters=None, keep=None):
                 "let split = vbl - vblb")
         run.report(f"split:{label}", "split")
 
-    # The first run finds the stop time, and the baseline is run again to
-    # it, because a run with another stop time takes other time steps.
-    measure(session, "first", "6e-9")
-    stop_after(session, ["twl"], 100e-12)
-    session.add("destroy all")
-    measure(session, "nominal")
-    session.add("destroy all")
-    alter_loop(session, table, lambda run, label: (measure(run, label), run.add("destroy all")))
-    results = session.run()
-    check_ends(results, "split")
+    results = stepped_runs(session, measure, "6e-9", ["twl"], 100e-12, table, "split")
     if "split:nominal" not in results:
         raise SensError("the cell session gave no nominal split")
     return sensitivities("split", "split", results["split:nominal"], results, table), results["split:nominal"]
@@ -517,14 +525,7 @@ def timer_block(folder, circuits, constants, vdd, parameters=None, keep=None, pa
         session = Session(folder, name, [f'.include "{folder / TAIL}"', f'.include "{BENCHES / "sens" / "timer.inc"}"',
                                          ".tran 10p 8n"])
         session.add("save v(wl0) v(sae)")
-        measure(session, "first", "8e-9")
-        stop_after(session, ["twlf", "tsae"], 50e-12)
-        session.add("destroy all")
-        measure(session, "nominal")
-        session.add("destroy all")
-        alter_loop(session, rows, lambda run, label: (measure(run, label), run.add("destroy all")))
-        results = session.run()
-        check_ends(results, "window")
+        results = stepped_runs(session, measure, "8e-9", ["twlf", "tsae"], 50e-12, rows, "window")
         for key in ("window:nominal", "delay:nominal"):
             if key not in results:
                 raise SensError(f"the timer session {name} gave no {key}")

@@ -261,7 +261,13 @@ a failure rate from it.
 The amplifier's sensitivities are read from SO minus SOB at a fixed time
 early in regeneration, divided by the gain of that quantity from the input,
 so that a shift in the second stage counts as much as it moves the decision
-(`sigma_os_stage2_mv`). At every corner the second-stage device whose
+(`sigma_os_stage2_mv`). The offset runs move the amplifier's devices, and
+the delay runs (SAE to DOUT) those of the amplifier and the output latch.
+Both simulate the amplifier with its mux, latch and DOUT load, driven by
+SAE and SAE_N as the session's nominal run of the whole fixture (timer,
+replica column and seven more amplifiers) gave them; against the whole
+fixture in every run, the offset sigmas at tt moved by 0.2% or less
+(design failure log, section 5.6). At every corner the second-stage device whose
 threshold carries the largest share is moved by three of its sigmas, and
 the offset bench's search runs with and without the move; the bench prints
 the offset move that the sensitivity predicts against the one searched
@@ -415,7 +421,7 @@ The Makefile runs the project from a clone.
 | `make datasheet RUN=AB` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/` (or in `SIGNOFF=DIR`, as for run AB in its clean clone), with `trasens/datasheet.py` |
 | `make column` | the whole read path reading the checkerboard and its inverse at all five corners, one run a corner and pattern spread over `JOBS` cores (all by default), with each corner's read errors and worst clock to data (the sequencer is synthesised and routed first where needed) |
 | `make sens CORNER=ss_hot` | one corner's sensitivities, sigmas and Cpk |
-| `make pareto` | the sweep of the amplifier's sizing (`benches/pareto/points.toml`) at the screening corners in `PARETO_CORNERS`, writing `doc/pareto.csv` and `doc/pareto.png` with `trasens/pareto.py`, outside CI |
+| `make pareto` | the sweep of the amplifier's sizing (`benches/pareto/points.toml`) at the screening corners in `PARETO_CORNERS` (ff_hot and ss_cold), writing `doc/pareto.csv` and `doc/pareto.png` with `trasens/pareto.py`, outside CI; a point whose runs fail stands in the table without figures and fails the target, and `PARETO_REUSE=1` keeps the last sweep's finished runs |
 | `make pareto_confirm POINTS="r1 r2"` | the named sweep points at all five corners, with the offset row's 30 samples, into `doc/pareto_confirm.csv` |
 | `make offset_mc CORNER=ff_hot` | the offset bench's sigma from 200 fixed-seed samples at one corner, drawn with seed 1 so that no sample is one of the offset row's, outside CI and `make check` |
 | `make cell CORNER=ff_hot` | the bitcell's read current, read bump and idle leakage at one corner |
