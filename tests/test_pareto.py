@@ -131,21 +131,28 @@ def test_override_of_what_is_not_there_fails(sizes):
 # Front
 # --------------------------------------------------------------------------
 
-def row(name, energy, cpk):
-    return {"point": name, "e_read_pj": energy, "cpk_global": cpk}
+def row(name, energy, offset, cpk=3.0):
+    return {"point": name, "e_read_pj": energy, pareto.OFFSET_KEY: offset, "cpk_global": cpk}
 
 
 def test_front_in_both_orders():
-    rows = [row("a", 4.0, 3.0), row("b", 3.0, 2.0), row("c", 4.5, 2.5), row("d", 5.0, 5.0), row("e", 3.5, 1.0),
-            row("f", 3.0, 1.5), row("g", 5.0, 4.0)]
+    rows = [row("a", 4.0, 7.0), row("b", 3.0, 9.0), row("c", 4.5, 7.5), row("d", 5.0, 5.0), row("e", 3.5, 10.0),
+            row("f", 3.0, 9.5), row("g", 5.0, 6.0)]
     for order in (rows, rows[::-1]):
         assert [chosen["point"] for chosen in pareto.front(order)] == ["b", "a", "d"]
 
 
 def test_front_of_equal_figures():
     # equal in one figure and worse in the other is beaten; equal in both is kept
-    rows = [row("a", 4.0, 3.0), row("b", 4.0, 2.0), row("c", 5.0, 3.0), row("d", 4.0, 3.0)]
+    rows = [row("a", 4.0, 7.0), row("b", 4.0, 8.0), row("c", 5.0, 7.0), row("d", 4.0, 7.0)]
     assert [chosen["point"] for chosen in pareto.front(rows)] == ["a", "d"]
+
+
+def test_front_leaves_out_points_under_the_cpk_bar():
+    # a point under the bar neither stands on the front nor beats one
+    rows = [row("a", 4.0, 7.0), row("b", 2.0, 5.0, cpk=pareto.CPK_LIMIT - 0.01), row("c", 3.0, 9.0),
+            row("d", 2.5, 9.0, cpk=-0.1)]
+    assert [chosen["point"] for chosen in pareto.front(rows)] == ["c", "a"]
 
 
 # --------------------------------------------------------------------------
@@ -230,3 +237,8 @@ def test_finished_runs_are_found_only_when_whole(tmp_path):
     assert pareto.finished_energy(out) == pytest.approx(3.41)
     (tmp_path / "energy.log").write_text("energy tt: 1 of 1 runs failed: ngspice stopped; see run.log\n")
     assert pareto.finished_energy(out) is None
+    # a run that ended failing is kept as a failure when asked
+    with pytest.raises(RunError, match="runs failed"):
+        pareto.finished_energy(out, failed=True)
+    (tmp_path / "energy.log").write_text("signoff: stopped\n")
+    assert pareto.finished_energy(out, failed=True) is None

@@ -39,6 +39,10 @@ ENERGY_CORNER = "tt"
 OFFSET_CORNER = "ff_hot"
 OFFSET_SAMPLES = 30
 OFFSET_LIMIT_MV = 8.0
+# the margin row's bar, applied to global Cpk (the least of the margin's and
+# clock to data's) before a point may stand on the front
+CPK_LIMIT = 1.5
+OFFSET_KEY = f"sigma_os_mv_{OFFSET_CORNER}"
 
 SIZE_PARAMETERS = ("w", "l", "ng")
 SENS_FIGURES = ("cpk_global", "sigma_os_mv", "stage1_gain", "stage1_peak", "tcq_nominal_ns")
@@ -373,12 +377,21 @@ def run_all(jobs, function, items, what):
 # --------------------------------------------------------------------------
 
 def front(rows):
-    """Rows that no other row beats in both read energy (lower) and global Cpk (higher), by rising Cpk."""
-    def beaten(row):
-        return any(other["e_read_pj"] <= row["e_read_pj"] and other["cpk_global"] >= row["cpk_global"] and
-                   (other["e_read_pj"] < row["e_read_pj"] or other["cpk_global"] > row["cpk_global"]) for other in rows)
+    """Rows whose global Cpk meets CPK_LIMIT that no other such row beats in both read energy and offset sigma, by rising energy.
 
-    return sorted((row for row in rows if not beaten(row)), key=lambda row: (row["cpk_global"], row["e_read_pj"]))
+    Global Cpk is set by the sensing margin, where the read cell's spread
+    dominates, so it hardly moves with the amplifier (3.18 to 3.20 at
+    ss_cold over the revised and first-cut points of run AF): it is a bar
+    here, and the trade is read energy against the propagated offset sigma
+    at OFFSET_CORNER, both lower being better.
+    """
+    able = [row for row in rows if row["cpk_global"] >= CPK_LIMIT]
+
+    def beaten(row):
+        return any(other["e_read_pj"] <= row["e_read_pj"] and other[OFFSET_KEY] <= row[OFFSET_KEY] and
+                   (other["e_read_pj"] < row["e_read_pj"] or other[OFFSET_KEY] < row[OFFSET_KEY]) for other in able)
+
+    return sorted((row for row in able if not beaten(row)), key=lambda row: (row["e_read_pj"], row[OFFSET_KEY]))
 
 
 def screen_row(point, figures, energy):
@@ -386,7 +399,7 @@ def screen_row(point, figures, energy):
     worst = min(figures, key=lambda corner: figures[corner]["cpk_global"])
     return {"point": point.name, "family": point.family, "e_read_pj": energy,
             "cpk_global": figures[worst]["cpk_global"], "worst_corner": worst,
-            f"sigma_os_mv_{OFFSET_CORNER}": figures[OFFSET_CORNER]["sigma_os_mv"],
+            OFFSET_KEY: figures[OFFSET_CORNER]["sigma_os_mv"],
             f"stage1_gain_{OFFSET_CORNER}": figures[OFFSET_CORNER]["stage1_gain"],
             f"stage1_peak_{OFFSET_CORNER}": figures[OFFSET_CORNER]["stage1_peak"],
             "tcq_nominal_ns": figures[worst]["tcq_nominal_ns"], "sizes": point.sizes_text, "status": "ran"}
@@ -394,7 +407,7 @@ def screen_row(point, figures, energy):
 
 def failed_row(point, error):
     """A table row for a point whose runs failed: no figures, and the failure in its status."""
-    reason = " ".join(str(error).split())
+    reason = " ".join(str(error).replace(f"{ROOT}/", "").split())
     return {**{column: "" for column in TABLE_COLUMNS}, "point": point.name, "family": point.family,
             "sizes": point.sizes_text, "status": f"failed: {reason[:240]}"}
 
@@ -411,11 +424,10 @@ def write_table(rows, corners, path):
 
 
 def draw_front(rows, design, path):
-    """Read energy against global Cpk, with the front, and against the offset sigma at OFFSET_CORNER.
+    """Read energy against global Cpk, with its bar, and against the offset sigma at OFFSET_CORNER, with the front.
 
-    Global Cpk is set by the sensing margin, where the cell's spread
-    dominates, so it hardly shows the amplifier's offset; the second panel
-    does, with the offset row's 8 mV.
+    The points under the Cpk bar are drawn but stand on no front; the
+    offset panel carries the offset row's 8 mV.
     """
     import matplotlib
     matplotlib.use("Agg")
@@ -423,7 +435,7 @@ def draw_front(rows, design, path):
 
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(9, 4), sharey=True)
     panels = ((left, "cpk_global", "global Cpk, worst screening corner"),
-              (right, f"sigma_os_mv_{OFFSET_CORNER}", f"propagated offset sigma at {OFFSET_CORNER} (mV)"))
+              (right, OFFSET_KEY, f"propagated offset sigma at {OFFSET_CORNER} (mV)"))
     for axes, key, label in panels:
         for family, marker in MARKERS.items():
             chosen = [row for row in rows if row["family"] == family]
@@ -440,8 +452,9 @@ def draw_front(rows, design, path):
         axes.set_xlabel(label)
         axes.grid(alpha=0.3)
     edge = front(rows)
-    left.plot([row["cpk_global"] for row in edge], [row["e_read_pj"] for row in edge], color="black", linewidth=0.8,
-              label="front")
+    right.plot([row[OFFSET_KEY] for row in edge], [row["e_read_pj"] for row in edge], color="black", linewidth=0.8,
+               label=f"front, global Cpk {CPK_LIMIT:g} or more")
+    left.axvline(CPK_LIMIT, color="black", linewidth=0.8, linestyle=":", label="Cpk bar")
     right.axvline(OFFSET_LIMIT_MV, color="black", linewidth=0.8, linestyle="--", label="offset row")
     left.set_ylabel("read energy at tt (pJ)")
     left.legend(fontsize="small")
@@ -510,8 +523,9 @@ def sweep(arguments):
     def screen(name):
         point = choose(points, [name])[0]
         folder = RUNS / name
-        energy = (arguments.reuse and finished_energy(folder / "energy")) or energy_run(folder / "tree", folder / "energy", name)
-        figures = {corner: (arguments.reuse and finished_sens(folder / f"sens_{corner}", corner)) or
+        energy = (arguments.reuse and finished_energy(folder / "energy", failed=True)) or \
+            energy_run(folder / "tree", folder / "energy", name)
+        figures = {corner: (arguments.reuse and finished_sens(folder / f"sens_{corner}", corner, failed=True)) or
                    sens_run(folder / "tree", folder / f"sens_{corner}", corner, name, base_tables(corner).resolve())
                    for corner in corners}
         return screen_row(point, figures, energy)
@@ -536,24 +550,40 @@ def sweep(arguments):
 # Confirmation at every corner
 # --------------------------------------------------------------------------
 
-def finished_energy(out):
-    """A finished energy run's read energy, else None."""
+def finished_energy(out, failed=False):
+    """A finished energy run's read energy, else None; failed=True raises the failure of a run that ended failing."""
     log = out.with_name(out.name + ".log")
     try:
         check_summary(log.read_text(errors="replace"), "energy", ENERGY_CORNER, "e_read_pj", log)
         return read_measure(out / "spec" / "energy" / ENERGY_CORNER / "run.log", "e_read_pj")
-    except (RunError, OSError):
+    except RunError:
+        if failed and ended(log, "energy", ENERGY_CORNER):
+            raise
+        return None
+    except OSError:
         return None
 
 
-def finished_sens(out, corner):
-    """A sens run's figures when its folder holds a finished run, else None."""
+def finished_sens(out, corner, failed=False):
+    """A sens run's figures when its folder holds a finished run, else None; failed=True raises the failure of a run that ended failing."""
     log = out.with_name(out.name + ".log")
     try:
         check_summary(log.read_text(errors="replace"), "sens", corner, "cpk_global", log)
         return read_figures(out / "spec" / "sens" / corner / "command.log", SENS_FIGURES)
-    except (RunError, OSError):
+    except RunError:
+        if failed and ended(log, "sens", corner):
+            raise
         return None
+    except OSError:
+        return None
+
+
+def ended(log, bench, corner):
+    """Whether signoff's log holds its line for the bench at the corner, as it does once a run has ended."""
+    try:
+        return any(re.match(rf"{bench} {corner}( mismatch)?: ", line) for line in log.read_text(errors="replace").split("\n"))
+    except OSError:
+        return False
 
 
 def confirm(arguments):
@@ -611,7 +641,7 @@ def main(argv=None):
     screening.add_argument("--table", default="doc/pareto.csv")
     screening.add_argument("--picture", default="doc/pareto.png")
     screening.add_argument("--reuse", action="store_true",
-                           help="keep the copies and the finished runs of the sweep before, and run only the rest")
+                           help="keep the copies and the runs of the sweep before that ended, failed or not, and run only the rest")
 
     confirming = commands.add_parser("confirm", help="named points at every corner, with the offset row's samples")
     confirming.add_argument("names", nargs="+", metavar="NAME")
