@@ -41,6 +41,15 @@ XMPR6 DIB  SO    RD   VDD sg13_lv_pmos w=0.4u l=0.13u
 * still near the first stage's peak gain, so the decision is ratioed and
 * early. The latch PMOS stay short and strong: at L = 0.6 um the trip came
 * at a quarter of the peak gain and SAE to DOUT grew by 0.8 ns at ss_hot.
+*
+* These sizes are point r1 of the sizing front (run AF, README, section
+* 4.3): on the front of read energy against offset sigma at ff_hot, between
+* r2 (three quarters of these widths, 3.12 pJ, 10.6 mV) and r5 (latch PMOS
+* 7/0.35 um, 3.53 pJ, 9.0 mV), at 3.44 pJ and 9.3 mV. The revised point
+* under 8 mV (r7, the first cut's largest second stage, 7.2 mV at 4.23 pJ)
+* puts the fixture's clock to data at ss_cold 0.18 ns later, against 0.21
+* ns left at ss_hot on the schematic and a trial with drawn cells that put
+* clock to data 0.65 ns later (Architecture, section 11).
 
 * tail
 XMPT  TOP  SAE_N VDD  VDD sg13_lv_pmos w=8u   l=0.3u  ng=4

@@ -224,6 +224,25 @@ higher), 50 ps steps or trtol=20 in the whole reads of the sens and model
 benches (slope before the wordline's fall 5.6% off at ss_cold, model split
 0.8% lower), and 20 ps steps in the delay runs (a tenth of their time).
 
+Run AC took 2131 s and the CI run of commit 0a249bb 1941 s, because the
+sens bench had grown to about 1180 s of CPU a corner (run AH). Commits
+488baf7 and 4f65d28 made it and the offset bench cheaper (design failure
+log, section 5.6), each change measured against the one before it:
+
+- the amplifier's offset and delay sessions simulate the amplifier with its
+  mux, latch and DOUT load, with SAE and SAE_N copied from the session's
+  nominal run of the whole fixture, at a third of the time a run (offset
+  sigmas at tt within 0.2%, run AI against run AH),
+- the offset runs leave out the output latch's devices, which carried
+  0.07 mV of the 9.31 mV offset sigma at ff_hot in run AC,
+- the timer's runs are shared between two sessions side by side (same
+  figures, run AJ),
+- the amplifier fixture starts 0.7 ns sooner and the offset search reads
+  its call at 3.3 ns (every one of the 30 samples at ss_cold the same, one
+  at ff_hot one 0.16 mV halving step apart, run AK).
+
+The sens bench then took 699 s of CPU at tt (run AJ), against 1182 s.
+
 The table gives the run times.
 
 | run time | figure |
@@ -280,6 +299,14 @@ the bench reports how far its transient got, and an amplifier run that
 stopped early is run again in a session of its own (design failure log,
 section 5.5).
 
+The cell and timer sessions simulate the sequencer's tail, written by the
+bench from the routed netlist (`seq_tail`): its cells from CLK to WL0,
+TSTART and PRE_N whole, every other cell input on those nets as gate
+devices, and those nets' wire capacitors. At tt one nominal run of the
+timer fixture gave a window 2.2% longer with the tail than with the whole
+routed sequencer, at a third of the run time (design failure log, section
+5.3).
+
 ### 4.1 First stage's gain at the trip
 
 The bench prints `stage1_gain`, the first stage's gain (DIB minus DI over
@@ -333,34 +360,51 @@ amplifier's sizing.
 points of `benches/pareto/points.toml`: three on the first cut's second
 stage (`benches/pareto/sense_amp_first_cut.sp`), three on the PMOS decision
 stage of section 3.7 of the design failure log
-(`benches/pareto/sense_amp_pmos.sp`), and six on the revised amplifier
-(`cells/sense_amp.sp` with its second stage at three quarters, half and
-five quarters of its widths, longer latch PMOS, and a wider input pair).
-Each point runs in a copy of the project: the sens bench at the screening
-corners (ff_hot by default, where the offset binds), reusing the cell's and
-the timer's terms of one full run of the design point there, and the
-energy bench at tt. It writes `doc/pareto.csv` and `doc/pareto.png`, read
-energy against global Cpk with the front, and against the propagated
-offset sigma at ff_hot with the offset row's 8 mV. Global Cpk is set by the
-read cell's spread, so it hardly moves with the amplifier (one trial point,
-f1 at ff_hot, gave 6.04 against the design's 6.57 with twice the offset
-sigma); the second panel shows what the sizing does. `make pareto_confirm
-POINTS="..."` reruns chosen points at all five corners with the offset
-row's 30 samples.
+(`benches/pareto/sense_amp_pmos.sp`), and seven on the revised amplifier
+(`cells/sense_amp.sp` as drawn, its second stage at three quarters, half
+and five quarters of its widths, longer latch PMOS, a wider input pair, and
+the first cut's largest second stage). Each point runs in a copy of the
+project: the sens bench at the screening corners ff_hot (where the offset
+binds) and ss_cold (where the margin and clock to data bind), reusing the
+cell's and the timer's terms of one full run of the design point there,
+and the energy bench at tt. Global Cpk is set by the read cell's spread and
+hardly moves with the amplifier (3.18 to 3.20 at ss_cold over the revised
+and first-cut points), so it serves as a bar (1.5, the margin row's), and
+the front is read energy against the propagated offset sigma at ff_hot
+among the points that clear it.
 
-The sweep was tried end to end on that one point only, and the whole sweep
-has not been run: two starts in this revision were stopped to leave the
-machine to the sign-off runs. So no front is committed yet, and the design
-point (r1, the read path's own amplifier) is not yet taken from a front
-(pending list).
+![sizing front](doc/pareto.png)
 
-The cell and timer sessions simulate the sequencer's tail, written by the
-bench from the routed netlist (`seq_tail`): its cells from CLK to WL0,
-TSTART and PRE_N whole, every other cell input on those nets as gate
-devices, and those nets' wire capacitors. At tt one nominal run of the
-timer fixture gave a window 2.2% longer with the tail than with the whole
-routed sequencer, at a third of the run time (design failure log, section
-5.3).
+Run AF (`make pareto`, 2026-12-26, 14:26 to 15:40 UTC, on the sources of
+commit 488baf7; r7 added on commit d628871 and the table written again with
+`PARETO_REUSE=1`) gives `doc/pareto.csv`, written by `trasens/pareto.py`.
+Two of the thirteen points failed at ss_cold and stand in the table
+without figures: f2 (a 1 um first-stage tail), whose kickback pulls the
+inputs of the first stage's gain runs together, and p3 (large PMOS decision
+devices), whose amplifier is still undecided when the offset search reads
+its call. p1 and p2 miss the Cpk bar on clock to data at ss_cold, as the
+PMOS decision stage did before. The front runs f1, r3, r2, r1, r5, r4, r7,
+f3: each step down in offset sigma costs read energy, from 16.9 mV at
+2.76 pJ to 6.95 mV at 4.48 pJ.
+
+| point | read energy at tt | offset sigma at ff_hot | global Cpk | fixture clock to data at ss_cold |
+|---|---|---|---|---|
+| r3, second stage at half its widths | 2.80 pJ | 13.2 mV | 3.19 | 2.99 ns |
+| r2, three quarters | 3.12 pJ | 10.6 mV | 3.19 | 3.05 ns |
+| **r1, the design point** | 3.44 pJ | 9.30 mV | 3.19 | 3.11 ns |
+| r5, latch PMOS 7/0.35 um | 3.53 pJ | 8.97 mV | 3.19 | 3.14 ns |
+| r4, five quarters | 3.76 pJ | 8.54 mV | 3.18 | 3.17 ns |
+| r7, the first cut's largest second stage | 4.23 pJ | 7.20 mV | 2.83 | 3.29 ns |
+
+The design point stays r1. The only revised point under the offset row's
+8 mV is r7, at 0.8 pJ more and 0.18 ns more clock to data at ss_cold in the
+fixture, where the column has 0.21 ns left at ss_hot on the schematic and
+a trial with drawn cells added 0.65 ns (Architecture, section 11); the
+first cut's f3 (6.95 mV) has the second stage that lifted the data lines
+above VDD. So the offset row stays unmet at ff_hot (pending list).
+`make pareto_confirm POINTS="r1 r2 r5"` reruns the design point and its
+two neighbours on the front at all five corners with the offset row's 30
+samples (section 4.4).
 
 ## 5. Error model
 
