@@ -198,7 +198,7 @@ ns after the falling edge. The row and column latches are open while CLK
 is low, so an address that arrives there is carried through the latch
 (time borrowing), and the setup slack reads 0 at the latch inputs. The
 margin that the borrowing leaves is checked where the selects meet the
-enable. The table gives the flow's figures from run AB, which match run U's.
+enable. The table gives the flow's figures from run AM, which match runs AB and U.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ wordline, wordline to SAE) is in the sens bench's table of section 6.
 .. figure:: tcq_corners.png
    :width: 600
 
-   Clock to data at each corner, worst of 32 reads, run AB (schematic, routed sequencer).
+   Clock to data at each corner, worst of 32 reads, run AM (schematic, routed sequencer).
 
 5. Specification rows
 =====================
@@ -285,11 +285,12 @@ run are listed as not run, and stretch rows gate nothing. Note that
 clock_to_data and offset_sigma ask for the extracted core in the column,
 while their figures are still from the schematic (section 8).
 
-The figures come from run AB, ``.ci/run`` on a clean clone of commit
-844697c with an empty HOME and fixed mismatch seeds, 2026-12-26, 11:42 to
-about 12:40 UTC. It ended SIGNOFF PASS for the drawn cells, caught every
-planted fault, and left read energy, leakage, the offset row at ff_hot and
-the slice's current after the decision unmet; each stands on the pending
+The figures come from run AM, ``.ci/run`` on a clean clone of commit
+4be493a with an empty HOME and fixed mismatch seeds, 2026-12-26, 15:58 to
+16:23 UTC, on a machine that ran nothing else. It ended SIGNOFF PASS for the
+drawn cells, caught every planted fault, and left read energy, leakage,
+the offset row at ff_hot, SAE_N's fall at every corner and the
+integrating nodes' restore at ss_hot unmet; each stands on the pending
 list (section 9).
 
 .. include:: datasheet_results.rst
@@ -301,7 +302,7 @@ propagates from its sensitivities.
 .. figure:: offset_samples.png
    :width: 600
 
-   Amplifier offset at each corner, run AB (schematic).
+   Amplifier offset at each corner, run AM (schematic).
 
 6. Yield estimate
 =================
@@ -310,7 +311,7 @@ The sens bench moves delvto, factuo, w and l of each device that can move
 a figure, one device and parameter at a time, on the kit's PSP instance.
 It covers the read cell, the timer with its active replica cells and every
 kit cell on the TDONE and TSTART paths to the wordline, the sense
-amplifier and the output latch. Each parameter's sigma is read from the
+amplifier (offset and delay) and the output latch (delay). Each parameter's sigma is read from the
 kit's mismatch library for that device's size. Each figure's sigma is the
 root-sum-square of its sensitivities times those sigmas (Remarks on
 Statistical Design Centering, section IV-A4).
@@ -335,10 +336,9 @@ sensing margin is taken on the wordline's window:
 .. include:: datasheet_yield.rst
 
 The read cell's own sigma dominates the margin, because the split at the
-wordline's fall is 0.5 to 0.65 V. The propagated offset sigma agrees with
-the offset row's samples within 9% at four corners, and reads 28% high at
-ff_hot, where the specification's method allows 15%. That disagreement is
-an open item (section 9).
+wordline's fall is 0.5 to 0.65 V. The propagated offset sigma reads 0.3%
+(ff_hot) to 8.6% (tt) below the offset row's samples, inside the 15% that
+the specification's method allows (README, section 4.4).
 
 7. Error model
 ==============
@@ -356,14 +356,14 @@ is Phi(-mu_split / sigma_total). The sigmas come from shortened
 sensitivity runs that move the threshold alone, on the amplifier's own
 devices, the timer's and replica cells' devices and the read cell's access
 device and pull-down, so sigma_total reads below the sens bench's margin
-sigma (43.1 against 47.5 mV at tt in run AB). sigma_n is the amplifier's
+sigma (43.1 against 47.4 mV at tt in run AM). sigma_n is the amplifier's
 input-referred noise from a .noise analysis at an operating point held by
 kit resistors, integrated over the time from SAE to the decision. ngspice
 has no periodic noise analysis, so sigma_n is an estimate.
 
 The model bench runs the blocks through the sign-off netlist at each
 corner, with one whole read for comparison. The table gives its figures
-in run AB. The margin error is the difference between the model's mean
+in run AM. The margin error is the difference between the model's mean
 split and the whole read's, which the specification bounds at 15%, and the
 failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
 
@@ -401,10 +401,10 @@ failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
    * - ff_hot
      - 662.6 mV
      - 681.6 mV
-     - 2.9%
+     - 2.8%
      - 28.4 mV
      - 0.38 mV
-     - 9.3e-128
+     - 8.9e-128
    * - sf_hot
      - 483.3 mV
      - 497.3 mV
@@ -432,14 +432,14 @@ The precharge, column mux and the first cut's sense amplifier of one column
 pair are drawn by ``make layout`` from the kit's PCells, two bitcell pitches
 wide, and judged alone in ``signoff/core.toml`` from their extracted
 netlists. The read path's revised amplifier is not drawn yet, so the drawn
-amplifier is judged against the first cut's netlist. In run AB they pass
+amplifier is judged against the first cut's netlist. In run AM they pass
 DRC and LVS, their rows are met at every corner (section
 5), and both planted faults are caught. The input pair is a
 two-dimensional common centroid with a dummy at each end, the latch and
 reset pairs are mirrored, and DL and DLB run side by side between the same
 neighbours.
 
-The table gives the size of each drawn cell in run AB.
+The table gives the size of each drawn cell in run AM.
 
 .. list-table::
    :header-rows: 1

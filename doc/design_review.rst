@@ -368,15 +368,16 @@ done, and what now covers it. Figures of the read path are from run AB
      - Confirmed by trials (12.6 mV propagated at half width, 19.8 mV at a
        quarter); the second stage keeps the first cut's sizes.
      - Sensitivity bench's per-device offset shares; sweep points r2 and r3
-       (``make pareto``).
+       of run AF (``make pareto``: 10.6 and 13.2 mV propagated at ff_hot),
+       README, section 4.3.
    * - U3
      - Sensitivities read from DI minus DIB miss the second stage.
      - medium
      - They are read from SO minus SOB. At every corner the second-stage
        device with the largest threshold share is moved by three sigmas and
        the offset search runs with and without it.
-     - Sensitivity bench, ``stage2_check_err_pct`` (0.1 to 2.0% over the
-       five corners in run AB); row offset_sees_stage2.
+     - Sensitivity bench, ``stage2_check_err_pct`` (0.04 to 1.7% over the
+       five corners in run AM); row offset_sees_stage2.
    * - U4
      - A 15% gate on 30 samples fails by chance one time in four.
      - medium

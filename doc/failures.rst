@@ -496,7 +496,8 @@ after every read of 0, with DOUT at 0.18 V. Cause: the latch's set-side
 pull-up XMPD, 0.3/0.35 um for leakage (section 4.7), charged DOUT, the
 flip-flop's D pin and 4 fF of wire slowly at the slow corners, and the
 latch's gates on DOUT conducted while it was still short of VDD. Fix: XMPD
-0.6/0.35 um, about 0.9 nA more idle current at ff_hot. Trial column runs of
+0.6/0.35 um; the latch's idle current at ff_hot rose from 4.6 to 5.1 nA in
+the leakage bench (run AM). Trial column runs of
 pattern 0 (run AG, on a copy of commit 97a794e with that one change) gave
 3.98 uA at ss_hot, 2.42 uA at ss_cold and 3.37 uA at sf_hot, DOUT at 1.064
 V 1 ns after each read of 1 at ss_hot, and clock to data 3.30 ns there.
@@ -610,3 +611,6 @@ Fix (commits 488baf7 and 4f65d28):
 The sensitivity bench then took 699 s of CPU at tt (run AJ), and the offset
 bench 549 and 598 s of CPU for the 30 samples at ff_hot and ss_cold (run
 AK, both beside the sizing sweep).
+
+In run AM, ``.ci/run`` on a clean clone of commit 4be493a with an empty HOME,
+CI took 1478 s (the read path's spec check 1282 s, its faults 125 s).

@@ -399,7 +399,7 @@ def front(rows):
 
     Global Cpk is set by the sensing margin, where the read cell's spread
     dominates, so it hardly moves with the amplifier (3.18 to 3.20 at
-    ss_cold over the revised and first-cut points of run AF): it is a bar
+    ss_cold for seven of the eleven points of run AF that ran): it is a bar
     here, and the trade is read energy against the propagated offset sigma
     at OFFSET_CORNER, both lower being better.
     """

@@ -16,14 +16,17 @@ form, which decides near the first stage's peak gain, and now resets its
 outputs on SAE_N and restores its integrating nodes only after both outputs
 are low, so the isolated data lines stay within the rails. The output latch
 leaks a fifth of what it did. A sweep of the amplifier's sizing (`make
-pareto`) gives the front that the design point is taken from, and the
-offset sigma is judged on 200 fixed-seed samples as well as the row's 30.
+pareto`, section 4.3) gives the front of read energy against offset sigma
+that the design point sits on, with its neighbours rerun at every corner,
+and the offset sigma is judged on 200 fixed-seed samples as well as the
+row's 30.
 An error model over supply and temperature takes its parameters from block
 runs at the same corner. The precharge, column mux and the first cut's
 amplifier are drawn and signed off alone; every figure of the read path
 comes from the schematic with estimated wire loads. Read energy and leakage
-miss their limits after three attempts each, and the offset row misses at
-ff_hot on its 30 samples (section 3).
+miss their limits after three attempts each, the offset row misses at
+ff_hot on its 30 samples, and SAE_N's fall and the integrating nodes'
+restore at ss_hot miss the plan's bounds (section 3).
 
 ## 1. Block diagram
 
@@ -106,51 +109,51 @@ Every figure of the read path below is from the schematic with estimated
 wire loads and the sequencer's routed netlist, except the error model's
 rows, which are from the model. The drawn cells are judged alone in
 `signoff/core.toml` (section 3.2), and no figure of the read path is from
-an extracted layout. The figures come from run AB: `.ci/run` on a clean
-clone of commit 844697c with an empty HOME, 2026-12-26, 11:42 to about
-12:40 UTC, with fixed mismatch seeds, on a machine that other runs
-(run AA, the sweep and the 200-sample offset runs) shared for most of its
-time. It ended SIGNOFF PASS for the drawn cells and SIGNOFF FAIL for the
-read path, because the pending list it ran with still named the first
-cut's open rows; every figure failing there stands on today's pending
-list. Run AC, the same check on commit fedcb10 (this list, the sens
-bench's rerun of runs that stop early, and the documents), ended SIGNOFF
-OPEN with every figure equal to run AB's. Run AA, the same check on commit 3d2d385 (the revised amplifier with
-the first cut's output latch), gave the same figures within a few
-picoseconds and tenths of a percent except where the latch enters: leakage
-85.1 nA, read energy 3.59 pJ, and 1.47 uA for the slice's current after
-the decision. The datasheet (`doc/datasheet.rst`) gives every row at every
-corner.
+an extracted layout. The figures come from run AM: `.ci/run` on a clean
+clone of commit 4be493a with an empty HOME, 2026-12-26, 15:58 to 16:23 UTC,
+with fixed mismatch seeds, on a machine that ran nothing else. It ended
+SIGNOFF PASS for the drawn cells and SIGNOFF OPEN for the read path, with
+every failing item on the pending list, in 1478 s. Against run AB (commit
+844697c, the figures of the README before), the output latch's wider
+set-side pull-up lowered the slice's current after the decision from 9.43
+to 4.03 uA at ss_hot and raised leakage from 65.8 to 66.3 nA and read
+energy from 3.43 to 3.44 pJ; clock to data moved by 10 ps or less, the
+wordline-SAE skew by 1 ps or less, the data lines' highest level by 1 mV
+or less, and every other row's figure by under 1% (the error model's
+failure rate, at 1e-127, by 5%). The datasheet
+(`doc/datasheet.rst`) gives every row at every corner.
 
 ### 3.1 Rows of the specification
 
 The table gives each row of the specification and the project's own rows,
 with the worst corner first.
 
-| row | limit | figure (run AB) | status |
+| row | limit | figure (run AM) | status |
 |---|---|---|---|
 | read_typical: bits read wrong, both patterns, tt | 0 | 0 | met |
 | read_every_corner: bits read wrong, both patterns | 0 at every corner | 0 at all five corners | met |
-| clock_to_data: clock to valid data, worst read | 3.5 ns | 3.29 ns at ss_hot (tt 2.05, ss_cold 3.13, ff_hot 1.64, sf_hot 2.73) | met on the schematic; the row asks for the extracted core in the column, which is not assembled yet |
-| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 9.32 mV at ff_hot (tt 5.16, ss_cold 3.80, ss_hot 5.07, sf_hot 5.35) | **unmet** at ff_hot (section 4.2) |
+| clock_to_data: clock to valid data, worst read | 3.5 ns | 3.30 ns at ss_hot (tt 2.05, ss_cold 3.13, ff_hot 1.64, sf_hot 2.74) | met on the schematic; the row asks for the extracted core in the column, which is not assembled yet |
+| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 9.33 mV at ff_hot (tt 5.16, ss_cold 3.80, ss_hot 5.07, sf_hot 5.35) | **unmet** at ff_hot (sections 4.2 to 4.4) |
 | margin_cpk: sensing-margin Cpk | 1.5 at every corner | 3.19 at ss_cold (tt 4.57, ss_hot 3.97, ff_hot 6.53, sf_hot 4.55) | met |
-| model_margin: model margin against transistors | 15% | 5.3% at ss_cold (tt 4.3, ss_hot 4.0, ff_hot 2.9, sf_hot 2.9) | met (model) |
-| read_energy: energy per 8-bit read, tt | 2.5 pJ | 3.43 pJ (sequencer 0.92, timer 0.77, bitlines 0.32, amplifiers 1.25, output latches 0.17) | **unmet** (attempt 3 of 3) |
-| leakage: one column with periphery, ff_hot, asleep | 40 nA | 65.8 nA (cells 19.8, amplifier 41.4, output latch 4.6), VSSA at 262 mV | **unmet** (attempt 3 of 3) |
+| model_margin: model margin against transistors | 15% | 5.3% at ss_cold (tt 4.3, ss_hot 4.0, ff_hot 2.8, sf_hot 2.9) | met (model) |
+| read_energy: energy per 8-bit read, tt | 2.5 pJ | 3.44 pJ (sequencer 0.92, timer 0.77, bitlines 0.32, amplifiers 1.25, output latches 0.18) | **unmet** (attempt 3 of 3) |
+| leakage: one column with periphery, ff_hot, asleep | 40 nA | 66.3 nA (cells 19.8, amplifier 41.4, output latch 5.1), VSSA at 262 mV | **unmet** (attempt 3 of 3) |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | met |
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | 0 ns (borrowed at the latches), 4.61 ns, 0 | met |
 | clk_wl_ns (project): CLK to any wordline, routed | 1.35 ns | 1.008 ns at slow | met |
 | enable_after_rows_ps, rows_after_enable_ps (project): row selects against the enable's rise and fall | 0 ps, 0 ps | 4551 ps, 5.7 ps at fast | met |
-| precharge_off_before_wordline (project): PRE_N at 90% before any wordline at 10% | 0 ps at every corner | 164 ps at ff_hot (tt 221, ss_cold 379, ss_hot 363, sf_hot 296) | met |
-| data_lines_above_vdd (project): highest level of DL or DLB above VDD | 100 mV at every corner | 94 mV at ff_hot (tt 84, ss_cold 67, ss_hot 66, sf_hot 69) | met |
+| precharge_off_before_wordline (project): PRE_N at 90% before any wordline at 10% | 0 ps at every corner | 164 ps at ff_hot (tt 221, ss_cold 378, ss_hot 363, sf_hot 296) | met |
+| data_lines_above_vdd (project): highest level of DL or DLB above VDD | 100 mV at every corner | 94 mV at ff_hot (tt 85, ss_cold 67, ss_hot 66, sf_hot 69) | met |
 | data_lines_below_vss (project): lowest level of DL or DLB below VSS | 100 mV at every corner | -181 mV at ff_hot (never below 0 V) | met |
-| slice_current_after_decision (project): slice's supply current 1 ns after SO or SOB crosses VDD/2 | 5 uA at every corner | 9.43 uA at ss_hot (tt 0.38, ss_cold 5.57, ff_hot 1.33, sf_hot 6.24) | **unmet** at ss_hot, ss_cold and sf_hot: DOUT is still rising |
+| slice_current_after_decision (project): slice's supply current 1 ns after SO or SOB crosses VDD/2 | 5 uA at every corner | 4.03 uA at ss_hot (tt 0.22, ss_cold 2.42, ff_hot 1.32, sf_hot 3.38) | met |
+| sae_n_fall (project): SAE_N from 90% to 10% of VDD, slowest read | 250 ps at every corner | 636 ps at ss_hot (tt 415, ss_cold 550, ff_hot 400, sf_hot 621) | **unmet** at every corner: the timer's SAE_N driver was not resized |
+| integrators_restored (project): lower of DI and DIB below VDD as the read's wordline opens | 10 mV at every corner | 11.4 mV at ss_hot (tt -0.4, ss_cold 2.3, ff_hot -0.8, sf_hot 0.8) | **unmet** at ss_hot: both nodes together, within 0.6 mV of each other |
 | fail_per_read (project): error model's failures per read | 3.40e-6 at every corner | 1.6e-26 at ss_cold | met (model) |
-| wordline_sae_skew (project): wordline below 10% against SAE at VDD/2 | 100 ps at every corner | 72 ps at ss_cold, wordline first (tt 42, ss_hot 65, ff_hot 23, sf_hot 38) | met |
-| offset_sees_stage2 (project): second stage's share of the propagated offset | 0.1 mV at every corner | 1.33 mV at ss_cold (tt 3.30, ss_hot 3.24, ff_hot 8.57, sf_hot 3.61) | met |
+| wordline_sae_skew (project): wordline below 10% against SAE at VDD/2 | 100 ps at every corner | 72 ps at ss_cold, wordline first (tt 41, ss_hot 65, ff_hot 24, sf_hot 39) | met |
+| offset_sees_stage2 (project): second stage's share of the propagated offset | 0.1 mV at every corner | 1.33 mV at ss_cold (tt 3.29, ss_hot 3.24, ff_hot 8.56, sf_hot 3.61) | met |
 | retention_flips (project): cells that flip asleep, both patterns | 0 at every corner | 0 | met |
-| wake_read_errors, wake_tcq, wake_vssa (project): three reads right after sleep | 0, 3.5 ns, 10 mV | 0; 3.34 ns at ss_hot; 0.04 mV at ff_hot | met |
-| stretch: offset sigma | 5 mV | 9.32 mV at ff_hot | missed (gates nothing) |
+| wake_read_errors, wake_tcq, wake_vssa (project): three reads right after sleep | 0, 3.5 ns, 10 mV | 0; 3.35 ns at ss_hot; 0.04 mV at ff_hot | met |
+| stretch: offset sigma | 5 mV | 9.33 mV at ff_hot | missed (gates nothing) |
 | stretch: sensing-margin Cpk at the worst corner | 2.0 | 3.19 at ss_cold | met |
 
 The energy bench gives 152 fC (0.183 pJ) for one wake-up. The first cut's
@@ -158,10 +161,9 @@ amplifiers took 2.23 pJ of the read and its output latches 0.33 pJ (a trial
 run on a copy of commit abf2e2a); the revised amplifier's outputs are
 cleared on SAE_N and its DI restored only after both outputs are low, which
 removed the crowbar current of the low half (design failure log, section
-4.6). The new output latch's DOUT is its own set-side node, pulled up by a
-0.3/0.35 um PMOS, and 1 ns after the decision at ss_hot DOUT is at 0.97 V
-and still draws 9 uA; it settles within 1.5 ns. That is the read's own edge,
-not a static current, but the row stands open (pending list).
+4.6). The output latch's DOUT is its own set-side node; its pull-up is
+0.6/0.35 um, so that DOUT has settled 1 ns after the decision at the slow
+corners (design failure log, section 4.8).
 
 ### 3.2 Drawn cells
 
@@ -170,7 +172,7 @@ column pair are drawn by `make layout` and judged alone in
 `signoff/core.toml`, from their extracted netlists (Magic, capacitance
 only). The revised amplifier of the read path is not drawn yet, so the
 configuration judges the drawn first-cut amplifier against its own netlist
-(`benches/pareto/sense_amp_first_cut.sp`). In run AB they pass DRC and LVS,
+(`benches/pareto/sense_amp_first_cut.sp`). In run AM they pass DRC and LVS,
 both planted faults are caught, and the run ends SIGNOFF PASS, with the same
 figures as run U. The table gives the rows on each extracted block.
 
@@ -193,7 +195,8 @@ their schematics.
 
 ### 3.3 Run times
 
-CI (`.ci/run`) ran over its 30-minute aim on 8 cores: 2271 s in run L, a
+CI (`.ci/run`) takes 1478 s on 8 cores (run AM), within its 30 minutes.
+It ran over them before: 2271 s in run L, a
 clean clone of commit 9b73d77. Commits 99cb017, 9e5f31b and 620ca87 made
 the benches cheaper, each change measured against the one before it:
 
@@ -253,7 +256,12 @@ The table gives the run times.
 | `.ci/run`, run U, clean clone of 620ca87, empty HOME | 1573 s (build, flow, pytest and the drawn cells about 70 s, spec check of the read path 1387 s, its faults 115 s) |
 | `.ci/run`, run AB, clean clone of 844697c, empty HOME, on a machine shared with other runs | spec check of the read path 2610 s; not a CI time, because other runs held most of the cores |
 | `.ci/run`, run AC, clean clone of fedcb10, empty HOME, beside the two 200-sample offset runs at the lowest priority | 2131 s (spec check of the read path 1901 s, its faults 147 s), over the 30-minute aim; the sens bench's timer session took 851 s at tt against 286 s alone |
+| `.ci/run`, run AM, clean clone of 4be493a, empty HOME, on a machine that ran nothing else | 1478 s (spec check of the read path 1282 s, its faults 125 s) |
 | one corner of the sens bench at tt, `signoff sim` with the sens bench of 620ca87, beside two model runs | 765 s in its six sessions, 271 s from the start of the whole read to the end of the amplifier's sessions |
+| one corner of the sens bench at tt, `signoff sim`, run AH, sources of 0a249bb, beside the sizing sweep | 1182 s of CPU, 483 s |
+| the same, run AI, amplifier sessions on the driven fixture, one timer session | 690 s of CPU, 322 s |
+| the same, run AJ, commit 488baf7 (two timer sessions, latch pull-up 0.6 um) | 699 s of CPU, 303 s |
+| the offset bench's 30 samples at ff_hot and at ss_cold, `signoff sim -j 3` each, run AK, commit 488baf7 with the earlier fixture start, beside the sweep | 549 and 598 s of CPU, 252 and 268 s |
 | one corner of the model bench at tt, `signoff sim` on 620ca87, beside another model run | about 50 s (its whole read, the longest chain), 139 s in its seven sessions |
 
 The spec check is bound by the cores. In run U the column's 10 runs took
@@ -313,15 +321,15 @@ The bench prints `stage1_gain`, the first stage's gain (DIB minus DI over
 DL minus DLB) when SO or SOB leaves its reset, and `stage1_peak`, the
 highest gain of the first stage alone over the run, with the second
 stage's clocked tail held off by a 1 V threshold shift. The table gives
-both from run AB.
+both from run AM.
 
 | corner | stage1_gain | stage1_peak | ratio | second-stage check |
 |---|---|---|---|---|
-| tt | 4.41 | 4.85 | 0.91 | 2.0% |
+| tt | 4.41 | 4.85 | 0.91 | 1.4% |
 | ss_cold | 4.65 | 9.91 | **0.47** | 1.2% |
-| ss_hot | 3.31 | 3.72 | 0.89 | 0.7% |
-| ff_hot | 2.71 | 2.64 | 1.03 | 1.9% |
-| sf_hot | 2.94 | 3.30 | 0.89 | 0.1% |
+| ss_hot | 3.31 | 3.72 | 0.89 | 0.6% |
+| ff_hot | 2.71 | 2.64 | 1.03 | 1.7% |
+| sf_hot | 2.94 | 3.30 | 0.89 | 0.04% |
 
 The ratioed second stage decides near the first stage's peak at four
 corners; at ss_cold it trips before the peak, which there is reached late
@@ -330,16 +338,16 @@ every corner (design failure log, section 3.7).
 
 ### 4.2 Offset sigma, propagated and sampled
 
-The table compares, at each corner of run AB, the propagated offset sigma
+The table compares, at each corner of run AM, the propagated offset sigma
 with the offset row's 30 fixed-seed samples, both from the schematic, and
 gives the terms of the sensing margin.
 
 | corner | propagated sigma_os | first stage | second stage | offset row, 30 samples | split at WL fall | slope | window | window sigma | cell sigma | margin Cpk |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.71 mV | 3.37 | 3.30 | 5.16 mV | 651 mV | 1981 mV/ns | 0.46 ns | 7.0 ps | 45.1 mV | 4.57 |
+| tt | 4.71 mV | 3.37 | 3.29 | 5.16 mV | 651 mV | 1981 mV/ns | 0.46 ns | 7.0 ps | 45.1 mV | 4.57 |
 | ss_cold | 3.55 mV | 3.29 | 1.33 | 3.80 mV | 577 mV | 1067 mV/ns | 0.77 ns | 14.5 ps | 58.2 mV | 3.19 |
 | ss_hot | 4.67 mV | 3.35 | 3.24 | 5.07 mV | 522 mV | 887 mV/ns | 0.76 ns | 12.4 ps | 42.2 mV | 3.97 |
-| ff_hot | 9.31 mV | 3.64 | 8.57 | 9.32 mV | 663 mV | 2521 mV/ns | 0.34 ns | 4.7 ps | 30.3 mV | 6.53 |
+| ff_hot | 9.30 mV | 3.64 | 8.56 | 9.33 mV | 663 mV | 2520 mV/ns | 0.34 ns | 4.7 ps | 30.3 mV | 6.53 |
 | sf_hot | 4.97 mV | 3.41 | 3.61 | 5.35 mV | 483 mV | 1007 mV/ns | 0.61 ns | 10.5 ps | 33.5 mV | 4.55 |
 
 Propagated and sampled sigmas agree within 10% at every corner. At ff_hot
@@ -349,7 +357,8 @@ a favourable draw: over 200 samples the first cut gave 8.08 mV, and seven
 trial variants of the amplifier gave 6.8 to 10.6 mV on the row's samples
 (design failure log, section 3.9). The second stage's share at ff_hot
 (8.6 mV) is the first cut's; a smaller second stage raises it and a larger
-one is slower (section 3.8 of the log). Over 200 fixed-seed samples of `make offset_mc` (seed 1, samples apart from the row's), the offset sigma is 9.80 mV at ff_hot and 5.14 mV at tt (runs AD and AE, `make offset_mc` on the sources of commit 844697c, 11:43 to 13:35 UTC, partly beside runs AB and AC), so the propagated sigma reads -5% and -8% against them, inside the 15% that the method allows; their means are 0.62 and 0.70 mV. The read cell's own
+one is slower (section 3.8 of the log, and the sizing front of section
+4.3). Over 200 fixed-seed samples of `make offset_mc` (seed 1, samples apart from the row's), the offset sigma is 9.80 mV at ff_hot and 5.14 mV at tt (runs AD and AE, `make offset_mc` on the sources of commit 844697c, 11:43 to 13:35 UTC, partly beside runs AB and AC), so the propagated sigma reads -5% and -8% against them, inside the 15% that the method allows; their means are 0.62 and 0.70 mV. The read cell's own
 spread (30 to 58 mV) dominates the margin, because the split at the
 wordline's fall is 0.48 to 0.66 V, so global Cpk hardly moves with the
 amplifier's sizing.
@@ -368,10 +377,11 @@ project: the sens bench at the screening corners ff_hot (where the offset
 binds) and ss_cold (where the margin and clock to data bind), reusing the
 cell's and the timer's terms of one full run of the design point there,
 and the energy bench at tt. Global Cpk is set by the read cell's spread and
-hardly moves with the amplifier (3.18 to 3.20 at ss_cold over the revised
-and first-cut points), so it serves as a bar (1.5, the margin row's), and
-the front is read energy against the propagated offset sigma at ff_hot
-among the points that clear it.
+hardly moves with the amplifier: 3.18 to 3.20 at ss_cold for seven of the
+eleven points that ran, 2.80 for the wider input pair (r6, whose margin
+Cpk falls) and 2.83 for r7 (set by clock to data). So it serves as a bar
+(1.5, the margin row's), and the front is read energy against the
+propagated offset sigma at ff_hot among the points that clear it.
 
 ![sizing front](doc/pareto.png)
 
@@ -406,6 +416,30 @@ above VDD. So the offset row stays unmet at ff_hot (pending list).
 two neighbours on the front at all five corners with the offset row's 30
 samples (section 4.4).
 
+### 4.4 The design point and its neighbours at every corner
+
+Run AL (`make pareto_confirm POINTS="r1 r2 r5"`, 2026-12-26, 15:17 to
+15:57 UTC, in the sweep's copies of commit 488baf7) reran r1 and its two
+neighbours on the front at all five corners, with the offset row's 30
+fixed-seed samples beside the propagated sigma. `doc/pareto_confirm.csv`
+is written by `trasens/pareto.py`. One run failed: sample 11 of r2 at
+ss_cold stopped at its operating point ("timestep too small"), so r2 has
+no sampled sigma there.
+
+| point | corner | offset row, 30 samples | propagated | difference | global Cpk |
+|---|---|---|---|---|---|
+| r1 | tt | 5.16 mV | 4.71 mV | -8.6% | 4.57 |
+| r1 | ss_cold | 3.80 mV | 3.55 mV | -6.6% | 3.19 |
+| r1 | ss_hot | 5.07 mV | 4.67 mV | -8.0% | 3.86 |
+| r1 | ff_hot | 9.33 mV | 9.30 mV | -0.3% | 6.53 |
+| r1 | sf_hot | 5.35 mV | 4.97 mV | -7.2% | 4.55 |
+| r2 | tt / ss_cold / ss_hot / ff_hot / sf_hot | 5.74 / failed / 5.65 / 10.71 / 6.02 mV | 5.16 / 3.64 / 5.14 / 10.57 / 5.52 mV | -10.0 / - / -9.0 / -1.3 / -8.3% | 4.57 / 3.19 / 3.97 / 6.46 / 4.54 |
+| r5 | tt / ss_cold / ss_hot / ff_hot / sf_hot | 5.10 / 3.79 / 4.96 / 8.92 / 5.21 mV | 4.66 / 3.54 / 4.59 / 8.97 / 4.87 mV | -8.6 / -6.5 / -7.5 / +0.5 / -6.7% | 4.57 / 3.19 / 3.24 / 6.55 / 4.55 |
+
+The three points keep their order at every corner where all three ran,
+the propagated sigma reads 0.3 to 10.0% below the sampled one (0.5% above
+for r5 at ff_hot), and none meets 8 mV at ff_hot.
+
 ## 5. Error model
 
 `python3 -m trasens.model` (the model bench) predicts the mean split at
@@ -417,14 +451,14 @@ so sigma_total reads 9% below the sens bench's margin sigma at tt. The
 noise sigma (0.25 to 0.44 mV) is integrated from a .noise analysis of the
 amplifier over the time from SAE to the decision, and is an estimate,
 since ngspice has no periodic noise analysis. The table gives the model
-against the whole read in run AB.
+against the whole read in run AM.
 
 | corner | whole read split | model mu_split | margin error | sigma_total | failures per read |
 |---|---|---|---|---|---|
 | tt | 650.6 mV | 678.7 mV | 4.3% | 43.1 mV | 3.1e-56 |
-| ss_cold | 576.6 mV | 607.0 mV | 5.3% | 57.3 mV | 1.6e-26 |
-| ss_hot | 521.9 mV | 542.7 mV | 4.0% | 40.8 mV | 1.2e-40 |
-| ff_hot | 662.6 mV | 681.6 mV | 2.9% | 28.4 mV | 9.3e-128 |
+| ss_cold | 576.5 mV | 607.0 mV | 5.3% | 57.3 mV | 1.6e-26 |
+| ss_hot | 521.8 mV | 542.7 mV | 4.0% | 40.8 mV | 1.2e-40 |
+| ff_hot | 662.7 mV | 681.6 mV | 2.8% | 28.4 mV | 8.9e-128 |
 | sf_hot | 483.3 mV | 497.3 mV | 2.9% | 32.5 mV | 4.2e-53 |
 
 `make failrate` runs the model bench on the tt process over 1.08 to 1.32 V
@@ -462,7 +496,7 @@ The Makefile runs the project from a clone.
 | `make flow` | the kit's stock OpenROAD flow on the sequencer, into `build/flow/`, and `build/seq_routed.spice` with its wire capacitance |
 | `make seq_flow` | the routed sequencer's slacks, violations and enable margins at the slow and fast corners |
 | `make failrate` | the error model over supply and temperature, writing `doc/failrate.csv` and `doc/failrate.png` |
-| `make datasheet RUN=AB` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/` (or in `SIGNOFF=DIR`, as for run AB in its clean clone), with `trasens/datasheet.py` |
+| `make datasheet RUN=AM` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/` (or in `SIGNOFF=DIR`, as for run AM in its clean clone), with `trasens/datasheet.py` |
 | `make column` | the whole read path reading the checkerboard and its inverse at all five corners, one run a corner and pattern spread over `JOBS` cores (all by default), with each corner's read errors and worst clock to data (the sequencer is synthesised and routed first where needed) |
 | `make sens CORNER=ss_hot` | one corner's sensitivities, sigmas and Cpk |
 | `make pareto` | the sweep of the amplifier's sizing (`benches/pareto/points.toml`) at the screening corners in `PARETO_CORNERS` (ff_hot and ss_cold), writing `doc/pareto.csv` and `doc/pareto.png` with `trasens/pareto.py`, outside CI; a point whose runs fail stands in the table without figures and fails the target, and `PARETO_REUSE=1` keeps the last sweep's finished runs |
