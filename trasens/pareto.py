@@ -337,19 +337,6 @@ def offset_run(tree, out, corner, jobs, label):
     return sigma
 
 
-def finished_offset(out, corner, failed=False):
-    """A finished offset run's sigma, else None; failed=True raises the failure of a run that ended failing."""
-    log = out.with_name(out.name + ".log")
-    try:
-        return offset_sigma(log.read_text(errors="replace"), corner, log)
-    except RunError:
-        if failed and ended(log, "offset", corner):
-            raise
-        return None
-    except OSError:
-        return None
-
-
 def offset_sigma(text, corner, log):
     """The offset row's sigma from signoff's printed text of an offset run."""
     check_summary(text, "offset", corner, "vos_mv", log)
@@ -569,32 +556,42 @@ def sweep(arguments):
 # Confirmation at every corner
 # --------------------------------------------------------------------------
 
-def finished_energy(out, failed=False):
-    """A finished energy run's read energy, else None; failed=True raises the failure of a run that ended failing."""
+def finished(out, bench, corner, read, failed=False):
+    """read(text, log) of a run's signoff log when the run finished, else None.
+
+    failed=True raises the failure of a run that ended failing, so that it
+    is kept as it ended instead of being run again.
+    """
     log = out.with_name(out.name + ".log")
     try:
-        check_summary(log.read_text(errors="replace"), "energy", ENERGY_CORNER, "e_read_pj", log)
-        return read_measure(out / "spec" / "energy" / ENERGY_CORNER / "run.log", "e_read_pj")
+        return read(log.read_text(errors="replace"), log)
     except RunError:
-        if failed and ended(log, "energy", ENERGY_CORNER):
+        if failed and ended(log, bench, corner):
             raise
         return None
     except OSError:
         return None
+
+
+def finished_energy(out, failed=False):
+    """A finished energy run's read energy, else None."""
+    def read(text, log):
+        check_summary(text, "energy", ENERGY_CORNER, "e_read_pj", log)
+        return read_measure(out / "spec" / "energy" / ENERGY_CORNER / "run.log", "e_read_pj")
+    return finished(out, "energy", ENERGY_CORNER, read, failed)
 
 
 def finished_sens(out, corner, failed=False):
-    """A sens run's figures when its folder holds a finished run, else None; failed=True raises the failure of a run that ended failing."""
-    log = out.with_name(out.name + ".log")
-    try:
-        check_summary(log.read_text(errors="replace"), "sens", corner, "cpk_global", log)
+    """A finished sens run's figures, else None."""
+    def read(text, log):
+        check_summary(text, "sens", corner, "cpk_global", log)
         return read_figures(out / "spec" / "sens" / corner / "command.log", SENS_FIGURES)
-    except RunError:
-        if failed and ended(log, "sens", corner):
-            raise
-        return None
-    except OSError:
-        return None
+    return finished(out, "sens", corner, read, failed)
+
+
+def finished_offset(out, corner, failed=False):
+    """A finished offset run's sigma, else None."""
+    return finished(out, "offset", corner, lambda text, log: offset_sigma(text, corner, log), failed)
 
 
 def ended(log, bench, corner):
