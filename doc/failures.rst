@@ -613,4 +613,6 @@ bench 549 and 598 s of CPU for the 30 samples at ff_hot and ss_cold (run
 AK, both beside the sizing sweep).
 
 In run AM, ``.ci/run`` on a clean clone of commit 4be493a with an empty HOME,
-CI took 1478 s (the read path's spec check 1282 s, its faults 125 s).
+CI took 1478 s (the read path's spec check 1282 s, its faults 125 s), and
+in run AN, the same on commit 13754c3, 1683 s, with every bench 10 to 20%
+slower on the same machine.

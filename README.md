@@ -195,7 +195,8 @@ their schematics.
 
 ### 3.3 Run times
 
-CI (`.ci/run`) takes 1478 s on 8 cores (run AM), within its 30 minutes.
+CI (`.ci/run`) takes 1478 to 1683 s on 8 cores (runs AM and AN), within
+its 30 minutes.
 It ran over them before: 2271 s in run L, a
 clean clone of commit 9b73d77. Commits 99cb017, 9e5f31b and 620ca87 made
 the benches cheaper, each change measured against the one before it:
@@ -257,6 +258,7 @@ The table gives the run times.
 | `.ci/run`, run AB, clean clone of 844697c, empty HOME, on a machine shared with other runs | spec check of the read path 2610 s; not a CI time, because other runs held most of the cores |
 | `.ci/run`, run AC, clean clone of fedcb10, empty HOME, beside the two 200-sample offset runs at the lowest priority | 2131 s (spec check of the read path 1901 s, its faults 147 s), over the 30-minute aim; the sens bench's timer session took 851 s at tt against 286 s alone |
 | `.ci/run`, run AM, clean clone of 4be493a, empty HOME, on a machine that ran nothing else | 1478 s (spec check of the read path 1282 s, its faults 125 s) |
+| `.ci/run`, run AN, clean clone of 13754c3 (the documents and pending reasons of run AM, and one reader of finished runs in the sizing sweep), empty HOME, on a machine that ran nothing else of this project | 1683 s (spec check 1465 s, faults 140 s), every figure equal to run AM's; every bench ran 10 to 20% longer than in run AM (the column's ten runs 2936 s against 2468 s together), so the machine's speed varies by that much |
 | one corner of the sens bench at tt, `signoff sim` with the sens bench of 620ca87, beside two model runs | 765 s in its six sessions, 271 s from the start of the whole read to the end of the amplifier's sessions |
 | one corner of the sens bench at tt, `signoff sim`, run AH, sources of 0a249bb, beside the sizing sweep | 1182 s of CPU, 483 s |
 | the same, run AI, amplifier sessions on the driven fixture, one timer session | 690 s of CPU, 322 s |
