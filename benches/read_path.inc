@@ -6,6 +6,7 @@
 .include ../top/replica_column.sp
 .include ../top/slice.sp
 .include ../top/core.sp
+.include ../top/bank_loads.sp
 .include ../top/trasens.sp
 
 * supplies

@@ -8,6 +8,7 @@
 .include ../../top/replica_column.sp
 .include ../../top/slice.sp
 .include ../../top/core.sp
+.include ../../top/bank_loads.sp
 
 * supplies
 VBENCH vdd_bench 0 {vdd}
