@@ -32,11 +32,11 @@ XSLP vssa vdd_seq 0 array_sleep
 
 .include ../../top/bank_loads.sp
 
-* wires and the other columns, the other wordlines held low
-XLOAD wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ pre_n vdd_load vdd_load sae sae_n tstart tdone vdd_seq vssa vdd_load 0 bank_loads
+* the other columns and the wires on the timer's lines, and wordline 0's
+XLOAD pre_n sae sae_n tstart tdone vdd_seq vssa vdd_load 0 timer_loads
+XROW0 wl0 0 row_load
 
-* the slice's own cells on the timer's lines and on wordline 0
+* the slice's own cells on those lines
 XPRE0 vdd_load vdd_load pre_n vdd_load precharge
 XPRE1 vdd_load vdd_load pre_n vdd_load precharge
 XSA   vdd_load vdd_load sae sae_n so sob vdd_load 0 sense_amp
