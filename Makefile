@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/trasens.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/blocks.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 JOBS    ?= $(shell nproc)
 empty   :=

@@ -9,16 +9,9 @@ Trasens column leakage asleep, array source on the clamp
 .option method=gear reltol=1e-4 klu
 
 * blocks
-.include ../cells/bitcell.sp
-.include ../cells/replica_cell.sp
-.include ../cells/precharge.sp
 .include ../cells/colmux.sp
 .include ../cells/sense_amp.sp
 .include ../cells/outlatch.sp
-.include ../cells/array_sleep.sp
-.include ../top/column.sp
-.include ../top/replica_column.sp
-.include array_load.inc
 
 .param vdd=1.32 pattern=0
 
@@ -37,29 +30,20 @@ VLATCH vdd_latch 0 {vdd}
 VLOAD  vdd_load  0 {vdd}
 VBENCH vdd_bench 0 {vdd}
 
-* ------------------------------------------------------------------------
-* Idle controls from kit cells
-* ------------------------------------------------------------------------
-* WAKE low, wordlines low, precharge on, column 14 selected and SAE low,
-* as the sequencer and timer leave them between reads; the latch holds ISO
-* low
+* whole array asleep
+.include sleep_array.inc
 
-XTIELO lo   vdd_bench 0 sg13g2_tielo
-XTIEHI hi   vdd_bench 0 sg13g2_tiehi
-XTIEWK wake vdd_bench 0 sg13g2_tielo
-XWLI wl     hi vdd_bench 0 sg13g2_inv_2
-XPRE pre_n  lo vdd_bench 0 sg13g2_buf_2
+* ------------------------------------------------------------------------
+* Periphery of the measured column
+* ------------------------------------------------------------------------
+* Column 14 selected and SAE low, as the sequencer and timer leave them
+* between reads. The output latch holds ISO low.
+
 XSL0 sel0_n lo vdd_bench 0 sg13g2_buf_2
 XSL1 sel1_n hi vdd_bench 0 sg13g2_buf_2
 XSAE sae    lo vdd_bench 0 sg13g2_buf_2
 XSAN sae_n  hi vdd_bench 0 sg13g2_buf_2
 
-* ------------------------------------------------------------------------
-* Measured column and its periphery
-* ------------------------------------------------------------------------
-
-XCOL14 bl14 blb14 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd_col vssa 0 column
-XPC14  bl14 blb14 pre_n vdd_col precharge
 XMUX   bl14 blb14 bl15 blb15 sel0_n sel1_n iso dl dlb vdd_mux colmux
 XCDL   dl  0 cparasitic c=2f
 XCDLB  dlb 0 cparasitic c=2f
@@ -68,27 +52,6 @@ XOL    so sob dout iso vdd_latch 0 outlatch
 XFF    q_ff lo dout hi vdd_bench 0 sg13g2_dfrbpq_1
 XCOUT  dout 0 cparasitic c=4f
 
-* ------------------------------------------------------------------------
-* Rest of the array and the array source
-* ------------------------------------------------------------------------
-
-XCOL15 bl15 blb15 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd_load vssa 0 column
-XPC15  bl15 blb15 pre_n vdd_load precharge
-XLOAD  wl pre_n vdd_load vssa array_load
-* RBL is held at VDD as the timer's precharge does between reads
-XREP   vdd_load wl vdd_load vssa 0 replica_column
-
-XSLP   vssa wake 0 array_sleep
-XCVSA  vssa 0 cparasitic c=7.6f
-
-* ------------------------------------------------------------------------
-* Initial state
-* ------------------------------------------------------------------------
-* Only the high node of each cell is set, and VSSA is left free, so the
-* transient's operating point settles VSSA on the clamp with every cell
-* holding. Waited for in time, it would take milliseconds at cold corners.
-
-.include pair_contents.inc
 * DOUT low, the output latch's leakier state (by 1.4 nA at ff_hot)
 .ic v(xol.q)=0 v(xol.qb)={vdd}
 

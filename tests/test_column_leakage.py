@@ -364,3 +364,20 @@ def test_leakage_without_a_supply_fails(source):
     del data[f"i({source})"]
     with pytest.raises(WaveformError, match=source):
         leakage.judge(data)
+
+
+def test_leakage_figures_printed_from_the_run_folder(tmp_path, monkeypatch, capsys):
+    data = leakage_run(20e-9, 50e-9)
+    numpy.savetxt(tmp_path / "leakage.dat", numpy.column_stack(list(data.values())), header=" ".join(data), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    leakage.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == list(leakage.judge(data))
+    assert float(printed["i_leak_na"]) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_leakage_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "leakage.dat").write_text("time i(vcol)\n0 1e-9\n1e-9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="^leakage: .*leakage.dat"):
+        leakage.main()

@@ -81,7 +81,7 @@ def test_retention_missing_cell_fails():
 def test_retention_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "retention.dat").write_text("time pat vssa\n0 0 0.27\n1e-9 0 nonsense\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(WaveformError):
+    with pytest.raises(SystemExit, match="^retention: .*retention.dat"):
         retention.main()
 
 
@@ -180,7 +180,7 @@ def test_wake_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "wake.dat").write_text("time v(clk_in)\n0 0\n1e-9\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    with pytest.raises(WaveformError):
+    with pytest.raises(SystemExit, match="^wake: .*wake.dat"):
         wake.main()
 
 

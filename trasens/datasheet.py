@@ -3,7 +3,6 @@
 # ==========================================================================
 
 import argparse
-import csv
 import itertools
 import math
 import re
@@ -12,7 +11,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
+from trasens.estimator import TableError, table_number, table_rows
+
+COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 # signoff's netlist column, as the datasheet words it. The sequencer's Icarus
 # bench, which has no corners, is marked configured.
@@ -165,34 +166,23 @@ def parse_where(text):
 
 
 def read_values(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
+    """Figures of a run's spec/values.csv, where a row without a unit leaves that field empty."""
+    try:
+        entries = table_rows(path, COLUMNS, blank=("unit",))
+        numbers = [table_number(path, line, entry["value"]) for line, entry in enumerate(entries, start=2)]
+    except TableError as error:
+        raise DatasheetError(str(error)) from None
+
     figures = []
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != COLUMNS:
-            raise DatasheetError(f"{path}: header {header} is not {COLUMNS}")
-        for line, fields in enumerate(reader, start=2):
-            if len(fields) != len(COLUMNS):
-                raise DatasheetError(f"{path}:{line}: {len(fields)} fields, not {len(COLUMNS)}")
-            row, where, value, unit, netlist = fields
-            try:
-                number = float(value)
-            except ValueError:
-                raise DatasheetError(f"{path}:{line}: figure '{value}' is not a number") from None
-            if not math.isfinite(number):
-                raise DatasheetError(f"{path}:{line}: figure '{value}' is not finite")
-            if netlist not in NETLISTS:
-                raise DatasheetError(f"{path}:{line}: netlist '{netlist}' is none of {list(NETLISTS)}")
-            try:
-                corner, params = parse_where(where)
-            except DatasheetError as error:
-                raise DatasheetError(f"{path}:{line}: {error}") from None
-            figures.append(Figure(row, corner, params, number, unit, NETLISTS[netlist]))
-    if not figures:
-        raise DatasheetError(f"{path}: no figures")
+    for line, (entry, number) in enumerate(zip(entries, numbers), start=2):
+        netlist = entry["netlist"]
+        if netlist not in NETLISTS:
+            raise DatasheetError(f"{path}, line {line}: netlist '{netlist}' is none of {list(NETLISTS)}")
+        try:
+            corner, params = parse_where(entry["where"])
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}, line {line}: {error}") from None
+        figures.append(Figure(entry["row"], corner, params, number, entry["unit"], NETLISTS[netlist]))
     return figures
 
 
@@ -402,6 +392,7 @@ def write_pending(path, items, command):
 # --------------------------------------------------------------------------
 
 def pyplot():
+    """matplotlib's pyplot on the Agg backend, for every plot of the project's documents."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot

@@ -40,7 +40,8 @@ class Term:
 # Tables
 # --------------------------------------------------------------------------
 
-def _rows(path, columns):
+def table_rows(path, columns, blank=()):
+    """Rows of a CSV table with exactly these columns. Only the columns named in blank may be empty."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table")
@@ -52,12 +53,12 @@ def _rows(path, columns):
     if not rows:
         raise TableError(f"{path}: the table has no rows")
     for number, row in enumerate(rows, start=2):
-        if None in row or any(value is None or value.strip() == "" for value in row.values()):
+        if None in row or any(value is None or (value.strip() == "" and name not in blank) for name, value in row.items()):
             raise TableError(f"{path}, line {number}: wrong number of fields")
     return rows
 
 
-def _number(path, number, text):
+def table_number(path, number, text):
     try:
         value = float(text)
     except ValueError:
@@ -69,21 +70,21 @@ def _number(path, number, text):
 
 def read_sensitivities(path):
     terms = []
-    for number, row in enumerate(_rows(path, SENSITIVITY_COLUMNS), start=2):
-        sigma = _number(path, number, row["sigma"])
+    for number, row in enumerate(table_rows(path, SENSITIVITY_COLUMNS), start=2):
+        sigma = table_number(path, number, row["sigma"])
         if sigma <= 0:
             raise TableError(f"{path}, line {number}: sigma must be positive")
         terms.append(Term(row["figure"], row["device"], row["parameter"], sigma,
-                          _number(path, number, row["sensitivity"])))
+                          table_number(path, number, row["sensitivity"])))
     return terms
 
 
 def read_nominal(path):
     values = {}
-    for number, row in enumerate(_rows(path, NOMINAL_COLUMNS), start=2):
+    for number, row in enumerate(table_rows(path, NOMINAL_COLUMNS), start=2):
         if row["name"] in values:
             raise TableError(f"{path}, line {number}: {row['name']} is given twice")
-        values[row["name"]] = _number(path, number, row["value"])
+        values[row["name"]] = table_number(path, number, row["value"])
     return values
 
 

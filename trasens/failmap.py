@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from trasens.datasheet import PLOT_DPI, pyplot
 from trasens.failrate import ModelError, failures_per_read
 
 COLUMNS = ("vdd_v", "temp_c", "mu_split_mv", "sigma_total_mv", "fail_per_read")
@@ -47,17 +48,14 @@ def write_table(points, path):
 
 
 def draw_map(points, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
     supplies = sorted({point["supply_v"] for point in points})
     temperatures = sorted({point["temp_c"] for point in points})
     grid = [[math.nan] * len(supplies) for _ in temperatures]
     for point in points:
         grid[temperatures.index(point["temp_c"])][supplies.index(point["supply_v"])] = \
             log10_failures(point["mu_split_mv"], point["sigma_total_mv"])
-    figure, axes = pyplot.subplots(figsize=(5, 4))
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5, 4))
     image = axes.imshow(grid, origin="lower", cmap="viridis", aspect="auto")
     for row, temperature in enumerate(temperatures):
         for column, supply in enumerate(supplies):
@@ -69,7 +67,8 @@ def draw_map(points, path):
     axes.set_title("log10 failures per read, error model, tt")
     figure.colorbar(image, ax=axes)
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=PLOT_DPI)
+    plt.close(figure)
 
 
 def main(folder, table, picture):

@@ -2,13 +2,9 @@
 # leakage.py  idle current after settling
 # ==========================================================================
 
-import os
-import sys
-from pathlib import Path
-
 import numpy
 
-from trasens.waveform import WaveformError, read_wrdata, settled, vector
+from trasens.waveform import WaveformError, post_script, settled, vector
 
 EARLY_S = 1e-6
 LATE_S = 2e-6
@@ -44,13 +40,8 @@ def judge(data):
 
 
 def main():
-    data = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "leakage.dat")
-    for name, value in judge(data).items():
-        print(f"{name} = {value:.6g}")
+    post_script("leakage", judge, (WaveformError, KeyError))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (WaveformError, KeyError) as error:
-        sys.exit(f"leakage: {error}")
+    main()

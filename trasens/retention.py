@@ -2,14 +2,8 @@
 # retention.py  cells that lost their data asleep
 # ==========================================================================
 
-import os
-import sys
-from pathlib import Path
-
-import numpy
-
 from trasens import readorder
-from trasens.waveform import WaveformError, read_wrdata, vector
+from trasens.waveform import WaveformError, post_script, vector
 
 BANK_COLUMNS = 16
 LOAD_COLUMNS = 14
@@ -48,13 +42,8 @@ def judge(data):
 
 
 def main():
-    data = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "retention.dat")
-    for name, value in judge(data).items():
-        print(f"{name} = {value:.6g}")
+    post_script("retention", judge, (WaveformError, KeyError, ValueError))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (WaveformError, KeyError, ValueError) as error:
-        sys.exit(f"retention: {error}")
+    main()

@@ -3,14 +3,10 @@
 # ==========================================================================
 
 import os
-import sys
-from pathlib import Path
-
-import numpy
 
 from trasens import readorder
 from trasens.column import SAMPLE_BEFORE_EDGE_NS, read_edges
-from trasens.waveform import WaveformError, clock_to_data, read_wrdata, value_at, vector
+from trasens.waveform import WaveformError, clock_to_data, post_script, value_at, vector
 
 FIRST_READ = 1
 VSSA = "v(xtop.xcore.vssa)"
@@ -54,16 +50,15 @@ def judge(data, vdd):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_wrdata(folder / "wake.dat")
+def judge_at_supply(data):
+    """Figures of a wake-up run at signoff's VDD, or at the slice supply's level in a run by hand."""
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(vector(data, "v(vdd_slice)").max())
-    for name, value in judge(data, vdd).items():
-        print(f"{name} = {value:.6g}")
+    return judge(data, vdd)
+
+
+def main():
+    post_script("wake", judge_at_supply, (WaveformError, KeyError, ValueError))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (WaveformError, KeyError, ValueError) as error:
-        sys.exit(f"wake: {error}")
+    main()

@@ -3,6 +3,8 @@
 # ==========================================================================
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy
@@ -41,6 +43,20 @@ def vector(data, name):
         return data[name.lower()]
     except KeyError:
         raise WaveformError(f"no vector {name} in the data") from None
+
+
+def post_script(name, judge, errors):
+    """Post script of a bench: judge's figures of SIGNOFF_DIR/NAME.dat, printed as name = value.
+
+    An error of one of the given types ends the script with a message and a
+    non-zero status, so that signoff fails the run.
+    """
+    try:
+        figures = judge(read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.dat"))
+    except errors as error:
+        sys.exit(f"{name}: {error}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
 
 
 # --------------------------------------------------------------------------
