@@ -7,8 +7,7 @@ Trasens drawn sense amplifier input offset search
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
-* the first cut's amplifier, the one drawn
-.include pareto/sense_amp_first_cut.sp
+.include ../cells/sense_amp.sp
 
 * vdd comes from the corner
 .csparam vsupply={vdd}
@@ -48,12 +47,15 @@ XLS  SN  SO  VDD VSS sg13g2_inv_1
 XLR  RN  SOB VDD VSS sg13g2_inv_1
 
 * --------------------------------------------------------------------------
-* Search, +-120 mV down to 0.06 mV, each call read 3 ns into its run (2 ns
-* after the enable), at most 10 ps a time step
+* Search, +-120 mV down to 0.06 mV, each call read 3.9 ns into its run (2.9
+* ns after the enable, as in the offset bench), at most 10 ps a time step
 * --------------------------------------------------------------------------
+* Read 2 ns after the enable, every sample at ss_cold, ss_hot and sf_hot
+* ended on an undecided call a few millivolts from its trip point, so the
+* search stopped short.
 
 .csparam search_v=0.12
-.csparam call_s=3n
+.csparam call_s=3.9n
 .csparam max_step_s=10p
 .csparam step_v=0.1m
 .include offset_search.inc

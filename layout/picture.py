@@ -16,22 +16,28 @@ HIDDEN = {(51, 0), (63, 0), (40, 0)}   # heat, text and substrate markers of the
 
 
 def main():
-    # the three cells side by side, tops aligned
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
-    cells, x = [], 0
+    cells = {}
     for name in CELLS:
         source = pya.Layout()
         source.read(str(ROOT / "build" / "layout" / f"{name}.gds"))
         target = layout.create_cell(name)
         target.copy_tree(source.cell(name))
-        cells.append(target)
-    height = max(cell.bbox().height() for cell in cells)
-    for cell in cells:
-        box = cell.bbox()
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x - box.left, height - box.top)))
-        x += box.width() + SPACING
+        cells[name] = target
+
+    # the column mux on the amplifier, as the column pair places them, and
+    # the precharge beside the mux
+    amplifier, mux, precharge = (cells[name].bbox() for name in ("sense_amp", "colmux", "precharge"))
+    mux_bottom = amplifier.height()
+    places = {
+        "sense_amp": (-amplifier.left, -amplifier.bottom),
+        "colmux": (-mux.left, mux_bottom - mux.bottom),
+        "precharge": (mux.width() + SPACING - precharge.left, mux_bottom + mux.height() - precharge.top),
+    }
+    for name, (x, y) in places.items():
+        top.insert(pya.CellInstArray(cells[name].cell_index(), pya.Trans(x, y)))
 
     # render
     view = pya.LayoutView()

@@ -13,8 +13,8 @@ LAYOUT_GDS     = $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Cells
 # --------------------------------------------------------------------------
 # The kit's PCells load through KLAYOUT_PATH. Sizes are read from the
-# schematics, so a resized cell is redrawn. The amplifier drawn is still the
-# first cut's, kept beside the sizing sweep.
+# schematics in cells/, the amplifier's at its design point, so a resized
+# cell is redrawn.
 
 layout: $(LAYOUT_GDS)
 
@@ -22,14 +22,15 @@ layout: $(LAYOUT_GDS)
 # temporary folder and deletes them after loading, so two draws at once (a
 # planted fault's build beside another) race on the same files. Each draw
 # gets its own folder.
-$(LAYOUT_GDS) &: layout/core.py cells/precharge.sp cells/colmux.sp benches/pareto/sense_amp_first_cut.sp
+$(LAYOUT_GDS) &: layout/core.py $(LAYOUT_CELLS:%=cells/%.sp)
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@scratch=$$(mktemp -d) && \
 	TMPDIR=$$scratch KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/core.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
 # --------------------------------------------------------------------------
-# LU.b, M1.e and M2.e measured apart from the kit's deck
+# LU.a, LU.b, M1.e and M2.e measured apart from the kit's deck, and the
+# amplifier's data lines meeting the column mux's when stacked
 # --------------------------------------------------------------------------
 
 layout_rules: $(LAYOUT_GDS)
