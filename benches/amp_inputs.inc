@@ -33,7 +33,3 @@ XBSEL0 SEL0_N LO VDD VSS sg13g2_buf_4
 XBSEL1 SEL1_N HI VDD VSS sg13g2_buf_4
 XMUX BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N ISO DL DLB VDD colmux
 
-* data lines, 10 um at 0.2 fF/um
-XCDL  DL  VSS cparasitic c=2f
-XCDLB DLB VSS cparasitic c=2f
-

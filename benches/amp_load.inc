@@ -50,10 +50,6 @@ XMXL5 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
 XMXL6 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
 XMXL7 VLD VLD VLD VLD SEL0_N SEL1_N VSS VLD VLD VLD colmux
 
-* enable wires, 38 um at 0.2 fF/um
-XCSAE  SAE   VSS cparasitic c=7.6f
-XCSAEN SAE_N VSS cparasitic c=7.6f
-
 * isolation wire, 10 um back from the latch
 XCISO  ISO   VSS cparasitic c=2f
 

@@ -28,14 +28,14 @@ VPAT pat 0 {pattern}
 .control
 set num_threads=1
 save v(clk_in) v(dout) v(pat) v(vdd_slice) v(xtop.pre_n) v(xtop.xcore.rwl) v(xtop.xcore.sae) v(xtop.xcore.sae_n) v(xtop.xcore.xslice.bl0) v(xtop.xcore.xslice.blb0) v(xtop.xcore.xslice.bl1) v(xtop.xcore.xslice.blb1)
-save v(xtop.xcore.xslice.so) v(xtop.xcore.xslice.sob) v(xtop.xcore.xslice.dl) v(xtop.xcore.xslice.dlb) i(vslice) i(vamp) i(vlatch) v(xtop.xcore.xslice.xsa.di) v(xtop.xcore.xslice.xsa.dib)
+save v(xtop.xcore.xslice.so) v(xtop.xcore.xslice.sob) v(xtop.xcore.xslice.dl) v(xtop.xcore.xslice.dlb) i(vslice) i(vamp) i(vlatch) v(xtop.xcore.xslice.xsa.di) v(xtop.xcore.xslice.xsa.dib) v(xtop.xcore.xslice.iso)
 save v(xtop.wl0) v(xtop.wl1) v(xtop.wl2) v(xtop.wl3) v(xtop.wl4) v(xtop.wl5) v(xtop.wl6) v(xtop.wl7) v(xtop.wl8) v(xtop.wl9) v(xtop.wl10) v(xtop.wl11) v(xtop.wl12) v(xtop.wl13) v(xtop.wl14) v(xtop.wl15)
 save v(xtop.xcore.xslice.xcol0.xcell0.q) v(xtop.xcore.xslice.xcol0.xcell1.q) v(xtop.xcore.xslice.xcol0.xcell2.q) v(xtop.xcore.xslice.xcol0.xcell3.q) v(xtop.xcore.xslice.xcol0.xcell4.q) v(xtop.xcore.xslice.xcol0.xcell5.q) v(xtop.xcore.xslice.xcol0.xcell6.q) v(xtop.xcore.xslice.xcol0.xcell7.q) v(xtop.xcore.xslice.xcol0.xcell8.q) v(xtop.xcore.xslice.xcol0.xcell9.q) v(xtop.xcore.xslice.xcol0.xcell10.q) v(xtop.xcore.xslice.xcol0.xcell11.q) v(xtop.xcore.xslice.xcol0.xcell12.q) v(xtop.xcore.xslice.xcol0.xcell13.q) v(xtop.xcore.xslice.xcol0.xcell14.q) v(xtop.xcore.xslice.xcol0.xcell15.q) v(xtop.xcore.xslice.xcol1.xcell0.q) v(xtop.xcore.xslice.xcol1.xcell1.q) v(xtop.xcore.xslice.xcol1.xcell2.q) v(xtop.xcore.xslice.xcol1.xcell3.q) v(xtop.xcore.xslice.xcol1.xcell4.q) v(xtop.xcore.xslice.xcol1.xcell5.q) v(xtop.xcore.xslice.xcol1.xcell6.q) v(xtop.xcore.xslice.xcol1.xcell7.q) v(xtop.xcore.xslice.xcol1.xcell8.q) v(xtop.xcore.xslice.xcol1.xcell9.q) v(xtop.xcore.xslice.xcol1.xcell10.q) v(xtop.xcore.xslice.xcol1.xcell11.q) v(xtop.xcore.xslice.xcol1.xcell12.q) v(xtop.xcore.xslice.xcol1.xcell13.q) v(xtop.xcore.xslice.xcol1.xcell14.q) v(xtop.xcore.xslice.xcol1.xcell15.q)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata column.dat v(clk_in) v(dout) v(pat) v(vdd_slice) v(xtop.pre_n) v(xtop.xcore.rwl) v(xtop.xcore.sae) v(xtop.xcore.sae_n) v(xtop.xcore.xslice.bl0) v(xtop.xcore.xslice.blb0) v(xtop.xcore.xslice.bl1) v(xtop.xcore.xslice.blb1) v(xtop.xcore.xslice.so) v(xtop.xcore.xslice.sob) v(xtop.xcore.xslice.dl) v(xtop.xcore.xslice.dlb) i(vslice) i(vamp) i(vlatch) v(xtop.xcore.xslice.xsa.di) v(xtop.xcore.xslice.xsa.dib) v(xtop.wl0) v(xtop.wl1) v(xtop.wl2) v(xtop.wl3) v(xtop.wl4) v(xtop.wl5) v(xtop.wl6) v(xtop.wl7) v(xtop.wl8) v(xtop.wl9) v(xtop.wl10) v(xtop.wl11) v(xtop.wl12) v(xtop.wl13) v(xtop.wl14) v(xtop.wl15) v(xtop.xcore.xslice.xcol0.xcell0.q) v(xtop.xcore.xslice.xcol0.xcell1.q) v(xtop.xcore.xslice.xcol0.xcell2.q) v(xtop.xcore.xslice.xcol0.xcell3.q) v(xtop.xcore.xslice.xcol0.xcell4.q) v(xtop.xcore.xslice.xcol0.xcell5.q) v(xtop.xcore.xslice.xcol0.xcell6.q) v(xtop.xcore.xslice.xcol0.xcell7.q) v(xtop.xcore.xslice.xcol0.xcell8.q) v(xtop.xcore.xslice.xcol0.xcell9.q) v(xtop.xcore.xslice.xcol0.xcell10.q) v(xtop.xcore.xslice.xcol0.xcell11.q) v(xtop.xcore.xslice.xcol0.xcell12.q) v(xtop.xcore.xslice.xcol0.xcell13.q) v(xtop.xcore.xslice.xcol0.xcell14.q) v(xtop.xcore.xslice.xcol0.xcell15.q) v(xtop.xcore.xslice.xcol1.xcell0.q) v(xtop.xcore.xslice.xcol1.xcell1.q) v(xtop.xcore.xslice.xcol1.xcell2.q) v(xtop.xcore.xslice.xcol1.xcell3.q) v(xtop.xcore.xslice.xcol1.xcell4.q) v(xtop.xcore.xslice.xcol1.xcell5.q) v(xtop.xcore.xslice.xcol1.xcell6.q) v(xtop.xcore.xslice.xcol1.xcell7.q) v(xtop.xcore.xslice.xcol1.xcell8.q) v(xtop.xcore.xslice.xcol1.xcell9.q) v(xtop.xcore.xslice.xcol1.xcell10.q) v(xtop.xcore.xslice.xcol1.xcell11.q) v(xtop.xcore.xslice.xcol1.xcell12.q) v(xtop.xcore.xslice.xcol1.xcell13.q) v(xtop.xcore.xslice.xcol1.xcell14.q) v(xtop.xcore.xslice.xcol1.xcell15.q)
+wrdata column.dat v(clk_in) v(dout) v(pat) v(vdd_slice) v(xtop.pre_n) v(xtop.xcore.rwl) v(xtop.xcore.sae) v(xtop.xcore.sae_n) v(xtop.xcore.xslice.bl0) v(xtop.xcore.xslice.blb0) v(xtop.xcore.xslice.bl1) v(xtop.xcore.xslice.blb1) v(xtop.xcore.xslice.so) v(xtop.xcore.xslice.sob) v(xtop.xcore.xslice.dl) v(xtop.xcore.xslice.dlb) i(vslice) i(vamp) i(vlatch) v(xtop.xcore.xslice.xsa.di) v(xtop.xcore.xslice.xsa.dib) v(xtop.xcore.xslice.iso) v(xtop.wl0) v(xtop.wl1) v(xtop.wl2) v(xtop.wl3) v(xtop.wl4) v(xtop.wl5) v(xtop.wl6) v(xtop.wl7) v(xtop.wl8) v(xtop.wl9) v(xtop.wl10) v(xtop.wl11) v(xtop.wl12) v(xtop.wl13) v(xtop.wl14) v(xtop.wl15) v(xtop.xcore.xslice.xcol0.xcell0.q) v(xtop.xcore.xslice.xcol0.xcell1.q) v(xtop.xcore.xslice.xcol0.xcell2.q) v(xtop.xcore.xslice.xcol0.xcell3.q) v(xtop.xcore.xslice.xcol0.xcell4.q) v(xtop.xcore.xslice.xcol0.xcell5.q) v(xtop.xcore.xslice.xcol0.xcell6.q) v(xtop.xcore.xslice.xcol0.xcell7.q) v(xtop.xcore.xslice.xcol0.xcell8.q) v(xtop.xcore.xslice.xcol0.xcell9.q) v(xtop.xcore.xslice.xcol0.xcell10.q) v(xtop.xcore.xslice.xcol0.xcell11.q) v(xtop.xcore.xslice.xcol0.xcell12.q) v(xtop.xcore.xslice.xcol0.xcell13.q) v(xtop.xcore.xslice.xcol0.xcell14.q) v(xtop.xcore.xslice.xcol0.xcell15.q) v(xtop.xcore.xslice.xcol1.xcell0.q) v(xtop.xcore.xslice.xcol1.xcell1.q) v(xtop.xcore.xslice.xcol1.xcell2.q) v(xtop.xcore.xslice.xcol1.xcell3.q) v(xtop.xcore.xslice.xcol1.xcell4.q) v(xtop.xcore.xslice.xcol1.xcell5.q) v(xtop.xcore.xslice.xcol1.xcell6.q) v(xtop.xcore.xslice.xcol1.xcell7.q) v(xtop.xcore.xslice.xcol1.xcell8.q) v(xtop.xcore.xslice.xcol1.xcell9.q) v(xtop.xcore.xslice.xcol1.xcell10.q) v(xtop.xcore.xslice.xcol1.xcell11.q) v(xtop.xcore.xslice.xcol1.xcell12.q) v(xtop.xcore.xslice.xcol1.xcell13.q) v(xtop.xcore.xslice.xcol1.xcell14.q) v(xtop.xcore.xslice.xcol1.xcell15.q)
 .endc
 
 .end

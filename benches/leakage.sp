@@ -45,8 +45,6 @@ XSAE sae    lo vdd_bench 0 sg13g2_buf_2
 XSAN sae_n  hi vdd_bench 0 sg13g2_buf_2
 
 XMUX   bl14 blb14 bl15 blb15 sel0_n sel1_n iso dl dlb vdd_mux colmux
-XCDL   dl  0 cparasitic c=2f
-XCDLB  dlb 0 cparasitic c=2f
 XSA    dl dlb sae sae_n so sob vdd_amp 0 sense_amp
 XOL    so sob dout iso vdd_latch 0 outlatch
 XFF    q_ff lo dout hi vdd_bench 0 sg13g2_dfrbpq_1

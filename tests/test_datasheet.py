@@ -261,6 +261,34 @@ def test_yield_table_needs_every_figure(tmp_path):
         datasheet.sens_figures(spec, ["tt", "ss_hot"])
 
 
+def write_netlist(spec, bench, run, cells):
+    folder = spec / bench / run
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text("".join(f"* {cell}, extracted by Magic\n.subckt {cell} A B\n.ends {cell}\n"
+                                                for cell in cells) + "* bitcell\n.subckt bitcell A B\n.ends bitcell\n")
+
+
+def test_extracted_core_is_labelled(tmp_path):
+    spec = make_run(tmp_path)
+    for pattern in (0, 1):
+        write_netlist(spec, "column", f"tt_pattern_{pattern}", ["colmux", "sense_amp"])
+    figures = datasheet.label_netlists(config(), datasheet.read_values(spec / "values.csv"), spec)
+    sources = {line.row: line.source for line in datasheet.table_lines(config(), figures, "E") if line.corner == "tt"}
+    before = {line.row: line.source for line in case_lines() if line.corner == "tt"}
+    assert before["clock_to_data"] == "schematic"
+    assert sources["clock_to_data"] == datasheet.EXTRACTED_CORE
+    assert {row: source for row, source in sources.items() if row != "clock_to_data" and row != "skew"} == \
+        {row: source for row, source in before.items() if row != "clock_to_data" and row != "skew"}
+
+
+def test_bench_on_two_netlists_fails(tmp_path):
+    spec = make_run(tmp_path)
+    write_netlist(spec, "column", "tt_pattern_0", ["colmux", "sense_amp"])
+    write_netlist(spec, "column", "tt_pattern_1", [])
+    with pytest.raises(DatasheetError, match="different extracted cells"):
+        datasheet.label_netlists(config(), datasheet.read_values(spec / "values.csv"), spec)
+
+
 def test_whole_command(tmp_path):
     make_run(tmp_path / "signoff")
     doc = tmp_path / "doc"

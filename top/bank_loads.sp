@@ -4,9 +4,12 @@
 * The core's loads. The sensitivity bench's timer session takes the timer's
 * lines and one row from here as well.
 *
-* Floorplan estimate at 0.2 fF/um: wordlines, PRE_N, the select lines, SAE,
-* SAE_N and VSSA cross 16 columns of 2.4 um (38 um). TDONE runs along the
-* 16 wordline drivers and 20 um to the timer (80 um), WAKE 20 um.
+* The drawn precharge units, muxes and amplifiers carry PRE_N, the select
+* lines, SAE and SAE_N across their own width, so those wires come with
+* their extracted netlists. The other wires are a floorplan estimate at
+* 0.2 fF/um: wordlines and VSSA cross 16 columns of 2.4 um (38 um) over the
+* array, which is not drawn, TDONE runs along the 16 wordline drivers and
+* 20 um to the timer (80 um), WAKE 20 um.
 *
 * Real leaf cells on VDD_LOAD where they are few, so that their gate charge
 * stays on the drivers' supplies and their own current stays out of the
@@ -44,9 +47,6 @@ XROW15 WL15 VSS row_load
 .subckt timer_loads PRE_N SAE SAE_N TSTART TDONE WAKE VSSA VDD_LOAD VSS
 
 * wires
-XCPRE  PRE_N  VSS cparasitic c=7.6f
-XCSAE  SAE    VSS cparasitic c=7.6f
-XCSAEN SAE_N  VSS cparasitic c=7.6f
 XCVSA  VSSA   VSS cparasitic c=7.6f
 XCTST  TSTART VSS cparasitic c=7.6f
 XCTDN  TDONE  VSS cparasitic c=16f
@@ -84,9 +84,6 @@ XPREL14 VDD_LOAD VDD_LOAD PRE_N VDD_LOAD precharge
 * --------------------------------------------------------------------------
 
 .subckt select_loads SEL0_N SEL1_N VDD_LOAD VSS
-
-XCSEL0 SEL0_N VSS cparasitic c=7.6f
-XCSEL1 SEL1_N VSS cparasitic c=7.6f
 
 * seven more muxes on each select line
 XMUXL1 VDD_LOAD VDD_LOAD VDD_LOAD VDD_LOAD SEL0_N SEL1_N VSS VDD_LOAD VDD_LOAD VDD_LOAD colmux

@@ -13,10 +13,8 @@ XPRE1 BL1 BLB1 PRE_N VDD_SLICE precharge
 
 * mux and data lines
 XMUX  BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N ISO DL DLB VDD_SLICE colmux
-* 10 um from the mux to the amplifier
-XCDL  DL  VSS cparasitic c=2f
-XCDLB DLB VSS cparasitic c=2f
-* 10 um back from the latch
+* DL and DLB run from the mux straight into the amplifier drawn under it.
+* ISO comes 10 um back from the latch.
 XCISO ISO VSS cparasitic c=2f
 
 * sensing and output

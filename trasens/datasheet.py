@@ -18,6 +18,7 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 # signoff's netlist column, as the datasheet words it. The sequencer's Icarus
 # bench, which has no corners, is marked configured.
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "configured"}
+EXTRACTED_CORE = "extracted core"
 MODEL_BENCH = "model"
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<params>(?: [A-Za-z_]\w*=[^ ,]+)*)(?:, (?P<statistic>[^,]+))?$")
 
@@ -183,6 +184,38 @@ def read_values(path):
         except DatasheetError as error:
             raise DatasheetError(f"{path}, line {line}: {error}") from None
         figures.append(Figure(entry["row"], corner, params, number, entry["unit"], NETLISTS[netlist]))
+    return figures
+
+
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$", re.M)
+
+
+def drawn_in(spec_folder, bench):
+    """The extracted cells in every run of a bench, or None where no run folder holds a netlist.
+
+    A bench whose runs disagree fails, because its figures would then come
+    from two netlists.
+    """
+    found = set()
+    for path in sorted(Path(spec_folder, bench).glob("*/cells.spice")):
+        found.add(frozenset(EXTRACTED.findall(path.read_text(errors="replace"))))
+    if len(found) > 1:
+        raise DatasheetError(f"{spec_folder}/{bench}: runs with different extracted cells {sorted(map(sorted, found))}")
+    return sorted(found.pop()) if found else None
+
+
+def label_netlists(config, figures, spec_folder):
+    """Figures of the benches that hold extracted cells, marked as the extracted core.
+
+    signoff marks a row schematic while any cell of its bench is one, and the
+    array, timer and output latch are not drawn.
+    """
+    bench_of = {row.name: row.bench for row in config.rows}
+    drawn = {bench: drawn_in(spec_folder, bench) for bench in set(bench_of.values())}
+    for figure in figures:
+        cells = drawn.get(bench_of.get(figure.row))
+        if cells and figure.netlist == NETLISTS["schematic"]:
+            figure.netlist = EXTRACTED_CORE
     return figures
 
 
@@ -530,7 +563,8 @@ def main(argv=None):
 
     groups, read = [], {}
     for config in configs:
-        figures = read_values(signoff / config.name / "spec" / "values.csv")
+        figures = label_netlists(config, read_values(signoff / config.name / "spec" / "values.csv"),
+                                 signoff / config.name / "spec")
         read[config.name] = figures
         groups.append((config.name, names[config.name], table_lines(config, figures, names[config.name])))
 
