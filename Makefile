@@ -47,7 +47,7 @@ $(SLEEP) &: benches/gen_sleep.py benches/gen_stimulus.py trasens/readorder.py tr
 COLUMN_CORNERS := tt ss_cold ss_hot ff_hot sf_hot
 COLUMN_RUNS    := build/column
 
-column: $(STAMP) synth flow stimulus
+column: $(STAMP) synth flow stimulus extracted
 	@mkdir -p build
 	@signoff sim $(CONFIG) column --corner $(subst $(space),$(comma),$(COLUMN_CORNERS)) -j $(JOBS) \
 	  --out $(COLUMN_RUNS) > $(COLUMN_RUNS).log 2>&1; \
@@ -71,7 +71,7 @@ column: $(STAMP) synth flow stimulus
 	    exit status \
 	  }' $(COLUMN_RUNS).log || { echo "column: see $(COLUMN_RUNS).log"; exit 1; }
 
-sens: flow $(STAMP)
+sens: flow $(STAMP) extracted
 	signoff sim $(CONFIG) sens --corner $(CORNER)
 
 # Offset sigma from many fixed-seed samples at one corner, outside CI. Seed 1
@@ -80,7 +80,7 @@ OFFSET_SAMPLES ?= 200
 OFFSET_SEED    ?= 1
 OFFSET_RUNS    := build/offset_mc
 
-offset_mc: $(STAMP)
+offset_mc: $(STAMP) extracted
 	@mkdir -p $(OFFSET_RUNS)
 	@signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(OFFSET_SAMPLES) --seed $(OFFSET_SEED) -j $(JOBS) \
 	  --out $(OFFSET_RUNS)/$(CORNER) > $(OFFSET_RUNS)/$(CORNER).log 2>&1; \
@@ -101,7 +101,7 @@ cell:
 CROSS_CORNERS := fs_cold ff_cold ff_low_hot ss_bcs ff_wcs
 CROSS_BENCHES := cell offset leakage retention column
 
-crossings: flow stimulus
+crossings: flow stimulus extracted
 	@mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done | \
 	xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
@@ -139,7 +139,7 @@ test: $(STAMP) synth
 # The drawn cells' sign-off needs no routed sequencer, so it runs on six
 # jobs while the flow routes on two, and the read path's follows on every
 # core.
-check: $(STAMP) synth stimulus layout
+check: $(STAMP) synth stimulus layout extracted
 	$(PYTHON) -m pytest -q tests
 	@test "$(sort $(CONFIGS))" = "signoff/core.toml signoff/trasens.toml" || \
 	  { echo "check: configurations are $(CONFIGS), expected core and trasens"; exit 1; }

@@ -21,13 +21,14 @@
 
 * minimum, restores SN after the read
 XMPS  SN   SO   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
-* stack, 0.5 nA off, narrow drain side for less Miller charge
-XMNS1 SN   SO   SM   VSS sg13_lv_nmos w=0.25u l=0.13u
-XMNS2 SM   SO   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+* stack, narrow drain side for less Miller charge; 0.25/0.3 um was too
+* slow for the extracted core (design failure log, section 4.9)
+XMNS1 SN   SO   SM   VSS sg13_lv_nmos w=0.35u l=0.13u
+XMNS2 SM   SO   VSS  VSS sg13_lv_nmos w=0.4u  l=0.13u
 
 XMPR  RN   SOB  VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
-XMNR1 RN   SOB  RM   VSS sg13_lv_nmos w=0.25u l=0.13u
-XMNR2 RM   SOB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+XMNR1 RN   SOB  RM   VSS sg13_lv_nmos w=0.35u l=0.13u
+XMNR2 RM   SOB  VSS  VSS sg13_lv_nmos w=0.4u  l=0.13u
 
 * --------------------------------------------------------------------------
 * Latch, DOUT = nand(SN, QB) and QB = nand(RN, DOUT)
@@ -40,21 +41,20 @@ XMNR2 RM   SOB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
 * the stored state on Q and QB.
 
 * set side
-* about 1.8 nA off; at 0.3 um DOUT was still 0.11 V short of VDD 1 ns
-* after the decision at ss_hot, and the slice drew 9.4 uA then (design
-* failure log, section 4.8)
-XMPD  DOUT SN   VDD  VDD sg13_lv_pmos w=0.6u  l=0.35u
+* DOUT must settle within 1 ns of the decision at ss_hot, or the slice
+* still draws several uA then (design failure log, sections 4.8 and 4.9)
+XMPD  DOUT SN   VDD  VDD sg13_lv_pmos w=1u    l=0.35u
 * keeper, 0.33 nA off, short enough to keep QB light
 XMKD  DOUT QB   VDD  VDD sg13_lv_pmos w=0.15u l=0.7u
-* minimum, it only cuts the pull-down while SN is low
-XMND1 DOUT SN   Q    VSS sg13_lv_nmos w=0.15u l=0.13u
+* cuts the pull-down while SN is low, and sits in SOB's path to DOUT
+XMND1 DOUT SN   Q    VSS sg13_lv_nmos w=0.3u  l=0.13u
 * stack, SOB to DOUT in time
-XMND2 Q    QB   DB   VSS sg13_lv_nmos w=0.25u l=0.13u
-XMND3 DB   QB   VSS  VSS sg13_lv_nmos w=0.25u l=0.13u
+XMND2 Q    QB   DB   VSS sg13_lv_nmos w=0.5u  l=0.13u
+XMND3 DB   QB   VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u
 
 * reset side
-* 0.8 nA off, QB in time for SOB to DOUT
-XMPB  QB   RN   VDD  VDD sg13_lv_pmos w=0.3u  l=0.4u
+* QB in time for SOB to DOUT
+XMPB  QB   RN   VDD  VDD sg13_lv_pmos w=0.6u  l=0.4u
 * keeper, 0.24 nA off
 XMKB  QB   DOUT VDD  VDD sg13_lv_pmos w=0.15u l=1u
 * minimum, QB falls untimed within the read

@@ -7,7 +7,7 @@ LAYOUT_KIT     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_CELLS   = precharge colmux sense_amp
 LAYOUT_GDS     = $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: layout layout_rules layout_picture
+.PHONY: layout extracted layout_rules layout_picture
 
 # --------------------------------------------------------------------------
 # Cells
@@ -27,6 +27,21 @@ $(LAYOUT_GDS) &: layout/core.py $(LAYOUT_CELLS:%=cells/%.sp)
 	@scratch=$$(mktemp -d) && \
 	TMPDIR=$$scratch KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r layout/core.py; \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# --------------------------------------------------------------------------
+# Extracted amplifier for the read path
+# --------------------------------------------------------------------------
+# Magic's netlist has one transistor a finger. The read path simulates it
+# with each schematic device's fingers merged back into one device, so that
+# mismatch draws and the sensitivity bench's perturbations go by device.
+
+MERGED = build/merged/sense_amp.spice
+
+extracted: $(MERGED)
+
+$(MERGED): $(LAYOUT_GDS) layout/merge_fingers.py
+	signoff extract signoff/core.toml sense_amp
+	$(PYTHON) layout/merge_fingers.py build/extracted/sense_amp.spice $@
 
 # --------------------------------------------------------------------------
 # LU.a, LU.b, M1.e and M2.e measured apart from the kit's deck, and the

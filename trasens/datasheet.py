@@ -187,7 +187,7 @@ def read_values(path):
     return figures
 
 
-EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$", re.M)
+EXTRACTED = re.compile(r"^\* (\w+), extracted by ", re.M)
 
 
 def drawn_in(spec_folder, bench):

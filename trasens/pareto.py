@@ -238,7 +238,10 @@ def run_signoff(words, tree, out, base=None):
         environment["TRASENS_SENS_BASE"] = str(base)
     began = time.monotonic()
     with log.open("w") as handle:
-        process = subprocess.Popen(["signoff", "sim", CONFIG, *words, "--out", str(out)], cwd=tree, env=environment,
+        # Each point's amplifier is a schematic with no layout, and its tree
+        # holds no drawn cells, so every block is simulated as a schematic.
+        process = subprocess.Popen(["signoff", "sim", CONFIG, *words, "--schematic", "--out", str(out)], cwd=tree,
+                                   env=environment,
                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
         # wait4 gives the CPU time of signoff and every ngspice below it
         _, status, usage = os.wait4(process.pid, 0)
