@@ -428,18 +428,20 @@ failures per read.
 8. Drawn core
 =============
 
-The precharge, column mux and the first cut's sense amplifier of one column
-pair are drawn by ``make layout`` from the kit's PCells, two bitcell pitches
-wide, and judged alone in ``signoff/core.toml`` from their extracted
-netlists. The read path's revised amplifier is not drawn yet, so the drawn
-amplifier is judged against the first cut's netlist. In run AM they pass
-DRC and LVS, their rows are met at every corner (section
-5), and both planted faults are caught. The input pair is a
-two-dimensional common centroid with a dummy at each end, the latch and
-reset pairs are mirrored, and DL and DLB run side by side between the same
-neighbours.
+The precharge, column mux and sense amplifier of one column pair are drawn
+by ``make layout`` from the kit's PCells, two bitcell pitches wide, and the
+mux sits on the amplifier with DL and DLB on the same trunks. They are
+judged alone in ``signoff/core.toml`` from their extracted netlists, and
+every bench of the read path simulates them extracted (section 5, marked
+extracted core). In run AP they pass DRC and LVS, both planted faults are
+caught, and their rows are met at every corner except the amplifier's
+offset sigma alone at ff_hot, 8.05 mV against 8, the design point's own.
+The input pair is a two-dimensional common centroid with a dummy at each
+end, the second stage, resets and restore stacks are mirrored pairs, and
+no SAE, SAE_N, SO or SOB wire runs beside DI or DIB.
 
-The table gives the size of each drawn cell in run AM.
+The table gives the size of each drawn cell and the wiring capacitance of
+its extracted netlist in run AP.
 
 .. list-table::
    :header-rows: 1
@@ -448,26 +450,27 @@ The table gives the size of each drawn cell in run AM.
      - Width
      - Height
      - Area
+     - Wiring
    * - precharge
      - 2.4 um
      - 7.13 um
      - 17.1 um2
+     - 4.7 fF
    * - colmux
      - 4.8 um
      - 9.61 um
      - 46.1 um2
+     - 15.1 fF
    * - sense_amp
      - 4.8 um
-     - 34.62 um
-     - 166.2 um2
+     - 29.44 um
+     - 141.3 um2
+     - 45.0 fF
 
 .. figure:: core_layout.png
    :width: 600
 
    Drawn precharge, column mux and sense amplifier (``make layout_picture``).
-
-The drawn cells are not yet placed under the array as a column pair, so
-the benches of the read path still simulate their schematics.
 
 9. Open items
 =============

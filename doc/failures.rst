@@ -6,13 +6,17 @@ Each entry gives what failed, its cause, and the fix or the next attempt.
 Attempts at a limit of the specification are numbered, so that a limit
 missed three times is visible as such.
 
-Every figure here is from the schematic with estimated wire loads. The
+Every figure here is from the schematic with estimated wire loads, except
+in sections 4.9, 4.10, 5.7 and 5.8, which give figures of the extracted core. The
 runs named are those of the README's results (runs A, B, D, E and G), run F
 of the crossing runs, and run C:
 ``signoff sim`` of the offset bench at tt and ff_hot, the leakage bench at
 ff_hot and the energy bench at tt on commit 9f4852b, the first committed
 cut, on 2026-12-25. Runs AA and AB are ``.ci/run`` on clean clones of
-commits 3d2d385 and 844697c with an empty HOME (README, section 3). Figures
+commits 3d2d385 and 844697c with an empty HOME (README, section 3), and
+runs AO and AQ ``signoff sim`` runs of one bench at one corner on commits
+c59d9dd to c29d859 and on copies of them with one change each (README,
+section 3.3). Figures
 marked as from a trial run come from runs on circuits, or copies of them,
 that no commit holds, or from ``signoff sim`` runs of one bench while the
 design was changing; their logs were not kept, and no commit reproduces
@@ -502,6 +506,57 @@ pattern 0 (run AG, on a copy of commit 97a794e with that one change) gave
 3.98 uA at ss_hot, 2.42 uA at ss_cold and 3.37 uA at sf_hot, DOUT at 1.064
 V 1 ns after each read of 1 at ss_hot, and clock to data 3.30 ns there.
 
+4.9 Clock to data and the slice's current on the extracted core
+-----------------------------------------------------------------
+
+With the drawn precharge, mux and amplifier extracted into the column
+(commit 109f48e, ``signoff sim`` of the column at every corner, run AQ),
+every read was right, but clock to data was 3.53 ns at ss_hot against the
+specification's 3.5 ns (3.30 ns on the schematic with estimated wires, run
+AM), and the slice drew 5.91 uA 1 ns after the decision there against the
+project's 5 uA (4.03 uA in run AM). Read from the waveforms at ss_hot: SO
+or SOB crossed VDD/2 2.77 ns after the clock edge against 2.55 ns on the
+schematic with estimated wires (run AQ,
+commit c59d9dd), and DOUT fell 0.76
+ns after that. The extracted amplifier carries 9 fF of wiring on each of
+DI and DIB and 8 fF on each of SO and SOB, and the mux's inner nodes and
+the drawn cells' bitline wiring lowered the bitline split at the
+wordline's fall from 651 to 456 mV at tt in the sensitivity bench. At
+decision plus 1 ns the output latch drew 3.1 to 4.3 uA, still switching,
+and the amplifier 1.6 to 1.7 uA, with DI falling.
+
+Cause: the output latch's path from SOB to DOUT (RN, then QB through a
+0.3/0.4 um PMOS, then DOUT down a stack of 0.15, 0.25 and 0.25 um NMOS)
+was sized for the schematic's earlier decision. Fix: the latch's input
+stacks 0.35 and 0.4 um (were 0.25 and 0.3), XMND1 0.3 um, XMND2 and XMND3
+0.5 um, XMPB 0.6/0.4 um and XMPD 1/0.35 um. Four sizings were tried at
+ss_hot on pattern 0 (run AQ):
+
+- the SOB-to-DOUT stack and XMPB alone (XMND1 0.4, XMND2 and XMND3 0.4,
+  XMPB 0.5 um) gave clock to data 3.42 ns and 7.8 uA, because XMND1's
+  larger gate slowed SN and with it DOUT's rise,
+- with XMPD 1 um as well, 3.41 ns and 6.2 uA,
+- with the input stacks widened as well, 3.38 ns and 4.73 uA (taken),
+- with every one of these 20% wider again, 3.36 ns and 5.34 uA.
+
+Widening the amplifier's restore stacks to 0.6 um instead put clock to
+data at 3.46 ns there.
+
+4.10 Integrating nodes restored late on the extracted core
+----------------------------------------------------------
+
+On the extracted core DI and DIB stand 96 mV below VDD at ss_hot as the
+next read's wordline opens (run AQ, pattern 0), against the project's 10 mV
+and 11.4 mV on the schematic (run AM), 20.8 mV at ss_cold (2.3 mV), 8.9 mV
+at sf_hot and 1.3 mV or less at tt and ff_hot. Both nodes are low together, within 1 mV of each
+other. Cause: the restore stacks (three 0.4/0.13 um PMOS in series) start
+only once SAE is low and both outputs are back at ground, and now charge
+9 fF more wiring on each node. A trial with 0.6 um restore stacks (run AQ,
+with the latch of section 4.9) restored DI and DIB to 12.7 mV at ss_hot, but
+lifted the data lines 105 mV above VDD at ff_hot, over the project's
+100 mV, and put clock to data 0.08 ns later at ss_hot. The stacks stay at
+0.4 um, and the row stands on the pending list with its figure.
+
 5. Sign-off runs
 ================
 
@@ -616,3 +671,29 @@ In run AM, ``.ci/run`` on a clean clone of commit 4be493a with an empty HOME,
 CI took 1478 s (the read path's spec check 1282 s, its faults 125 s), and
 in run AN, the same on commit 13754c3, 1683 s, with every bench 10 to 20%
 slower on the same machine.
+
+5.7 Sensitivity bench on Magic's netlist
+----------------------------------------
+
+The first run of the sensitivity bench with the amplifier's layout key
+(``signoff sim`` at tt, run AQ) stopped with 'the amplifier has 4 PMOS on
+SAE_N, expected one second-stage tail'. Magic writes one transistor a
+finger, so the 17 devices of the amplifier became 32, four of them the
+input pair's dummies, and every perturbation would have moved one finger.
+Fix: ``make extracted`` merges the fingers of each schematic device back
+into one device with their summed junctions (``layout/merge_fingers.py``),
+and the read path's configuration names that netlist as the amplifier's
+extraction. The merged netlist gave the same searched offset at ff_hot
+as Magic's (1.17 mV with no mismatch), and the sensitivity bench ran with
+82 offset runs instead of 78, the four added by the dummies.
+
+5.8 Drawn amplifier's offset deck read too early
+------------------------------------------------
+
+With the revised amplifier drawn, the drawn amplifier's offset deck read
+each call 2 ns after the enable, and every sample at ss_cold, ss_hot and
+sf_hot ended its search on an undecided call. Cause: the revised second
+stage decides later than the first cut's. Fix: the call is read 2.9 ns
+after the enable, as in the read path's offset bench; 3, 7 and 0 samples
+of 30 still end on an undecided call there, and the sigma at ff_hot did not
+move.

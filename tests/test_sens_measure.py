@@ -109,6 +109,18 @@ def test_read_figures_of_the_second_read():
     assert figures["slope_v_s"] == pytest.approx(0.4e9, rel=1e-3)
 
 
+@pytest.mark.parametrize("falling", ["bl", "blb"])
+def test_model_window_names_the_falling_bitline(falling):
+    from trasens import model
+    run = _read_run()
+    if falling == "blb":
+        run["v(xtop.xcore.xslice.bl0)"], run["v(xtop.xcore.xslice.blb0)"] = \
+            run["v(xtop.xcore.xslice.blb0)"], run["v(xtop.xcore.xslice.bl0)"]
+    figures = model.window_figures(run, "v(xtop.wl0)", "v(xtop.xcore.xslice.bl0)", "v(xtop.xcore.xslice.blb0)", VDD, 20e-9)
+    assert figures["falling"] == falling
+    assert figures["split_v"] == pytest.approx(0.4 * 0.46, rel=1e-3)
+
+
 def test_read_with_the_wordline_off_after_sae():
     assert sens.judge_read(_read_run(21.1e-9), VDD)["wl_off_sae_ps"] == pytest.approx(140, abs=1)
 

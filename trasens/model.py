@@ -27,7 +27,7 @@ from pathlib import Path
 from trasens import estimator, failrate, netlist, sens
 from trasens.sens import BENCHES, SensError, Session
 from trasens.waveform import WaveformError, crossings, first_crossing, read_wrdata, vector, wordline_window
-from trasens.waveform import split_at_window_end
+from trasens.waveform import split_at_window_end, value_at
 
 PARAMETERS = ("delvto",)
 NOISE_FLOOR_HZ = 1e5
@@ -64,7 +64,9 @@ def window_figures(data, wordline, high, low, vdd, start):
     read = split_at_window_end(time, line, vector(data, high), vector(data, low), vdd, sens.SLOPE_SPAN, start)
     rise, _, _ = wordline_window(time, line, vdd, start)
     fall = first_crossing(time, line, 0.5 * vdd, "fall", rise)
-    return {"split_v": read["split"], "edge_slope_v_s": read["slope"], "window_s": fall - rise}
+    # the split comes back positive, so the falling side is read apart
+    falling = "bl" if value_at(time, vector(data, high) - vector(data, low), read["fall"]) < 0 else "blb"
+    return {"split_v": read["split"], "edge_slope_v_s": read["slope"], "window_s": fall - rise, "falling": falling}
 
 
 # --------------------------------------------------------------------------
@@ -84,8 +86,7 @@ def column_nominal(folder, vdd):
 def column_and_cell(folder, circuits, constants, vdd):
     """The column block's nominal read, then the cell session on the falling bitline's side."""
     column = column_nominal(folder, vdd)
-    falling = "blb" if column["split_v"] > 0 else "bl"
-    cell_terms, _ = sens.cell_block(folder, circuits, constants, vdd, PARAMETERS, read_side(circuits, falling))
+    cell_terms, _ = sens.cell_block(folder, circuits, constants, vdd, PARAMETERS, read_side(circuits, column["falling"]))
     return column, cell_terms
 
 
