@@ -76,6 +76,13 @@ def test_garbled_block_figure_fails(value):
         failrate.predict(dict(NOMINAL, sigma_cell_v=value))
 
 
+def test_edge_slope_of_a_shrinking_split_is_taken():
+    shrinking = failrate.predict(dict(NOMINAL, edge_slope_v_s=-3e9))
+    assert shrinking == pytest.approx(failrate.predict(NOMINAL))
+    with pytest.raises(failrate.ModelError):
+        failrate.predict(dict(NOMINAL, slope_v_s=-2e9))
+
+
 def test_zero_slope_or_window_fails():
     for name in ("slope_v_s", "t_window_s", "edge_slope_v_s"):
         with pytest.raises(failrate.ModelError):

@@ -27,10 +27,14 @@ class ModelError(ValueError):
     """A block figure that is missing, not a number, or out of its range."""
 
 
-# figures of the block runs, and whether each must be above zero
+# figures of the block runs, and whether each must be above zero; None
+# takes either sign but not zero
 BLOCK_FIGURES = {
     "slope_v_s": True,
-    "edge_slope_v_s": True,
+    # A bitline that the read before left low makes the split shrink before
+    # the wordline's fall. The timing term takes the square, and the model
+    # then stands against the whole read as it is.
+    "edge_slope_v_s": None,
     "t_window_s": True,
     "sigma_os_v": False,
     "sigma_t_s": False,
@@ -101,7 +105,7 @@ def checked(figures):
             raise ModelError(f"{name} is {figures[name]!r}, not a number") from None
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
-        if value < 0 or (positive and value == 0):
+        if value == 0 and positive is not False or value < 0 and positive is not None:
             raise ModelError(f"{name} is {value:g}, out of range")
         values[name] = value
     return values
