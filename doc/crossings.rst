@@ -223,3 +223,58 @@ figures of run W.
      - 1.36 ns
      - -24 ps
      - 149 ps
+
+6. Extracted core
+=================
+
+With the drawn precharge, column mux and sense amplifier in the column as
+extracted netlists, ``make crossings`` ran again in the run named AT,
+2026-12-26, 20:43 to 20:56 UTC, on the circuits and benches of commit
+0f130d1, beside a run of the planted faults. Every read was correct at every crossing, no cell flipped
+during the column run or asleep (the smallest stored split asleep was
+823 mV at ff_low_hot), and the offset bench without mismatch gave 0.63 to
+1.41 mV, the extracted amplifier's own offset in its fixture. Leakage was
+highest at ff_low_hot, 49.5 nA, under the 67.3 nA of ff_hot. At ss_bcs, as
+at ss_hot, DI and DIB stood 64 mV below VDD together as the next wordline
+opened (design failure log, section 4.10). The table gives the column's
+figures of run AT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read errors
+     - Clock to data
+     - WL fall after SAE
+     - PRE_N before the first wordline
+     - Slice current 1 ns after the decision
+   * - fs_cold
+     - 0
+     - 2.54 ns
+     - -68 ps
+     - 276 ps
+     - 0.07 uA
+   * - ff_cold
+     - 0
+     - 1.42 ns
+     - -28 ps
+     - 144 ps
+     - 1.46 uA
+   * - ff_low_hot
+     - 0
+     - 2.29 ns
+     - -38 ps
+     - 226 ps
+     - 2.08 uA
+   * - ss_bcs
+     - 0
+     - 3.29 ns
+     - -74 ps
+     - 343 ps
+     - 3.79 uA
+   * - ff_wcs
+     - 0
+     - 1.44 ns
+     - -27 ps
+     - 144 ps
+     - 1.54 uA

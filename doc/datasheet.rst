@@ -198,7 +198,7 @@ ns after the falling edge. The row and column latches are open while CLK
 is low, so an address that arrives there is carried through the latch
 (time borrowing), and the setup slack reads 0 at the latch inputs. The
 margin that the borrowing leaves is checked where the selects meet the
-enable. The table gives the flow's figures from run AM, which match runs AB and U.
+enable. The table gives the flow's figures from run AR, which match runs AM, AB and U.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ wordline, wordline to SAE) is in the sens bench's table of section 6.
 .. figure:: tcq_corners.png
    :width: 600
 
-   Clock to data at each corner, worst of 32 reads, run AM (schematic, routed sequencer).
+   Clock to data at each corner, worst of 32 reads, run AR (extracted core, routed sequencer).
 
 5. Specification rows
 =====================
@@ -277,21 +277,25 @@ judged by ``signoff`` at each of its corners. The corners are tt (1.20 V,
 (1.32 V, 125 C, passives bcs) and sf_hot (1.08 V, 125 C). Pattern 0 is the
 checkerboard and pattern 1 its inverse.
 
-The Netlist column names what was simulated: the schematic with estimated
-wire loads, the extracted layout of a drawn cell (Magic, capacitance
-only), the error model, or, for the sequencer's Icarus bench, the RTL and
-its synthesised netlist (marked configured). Rows with no figure in the
-run are listed as not run, and stretch rows gate nothing. Note that
-clock_to_data and offset_sigma ask for the extracted core in the column,
-while their figures are still from the schematic (section 8).
+The Netlist column names what was simulated. Extracted core marks a bench
+that holds the drawn precharge, column mux and sense amplifier as
+extracted netlists (Magic, capacitance only, the amplifier's fingers merged
+into its devices), with the array, replica column, timer and output latch
+as schematics with estimated wires and the sequencer's routed netlist.
+Extracted marks a drawn cell judged alone, model the error model, and
+configured the sequencer's Icarus bench on its RTL and synthesised netlist
+and its flow. Rows with no figure in the run are listed as not run, and
+stretch rows gate nothing.
 
-The figures come from run AM, ``.ci/run`` on a clean clone of commit
-4be493a with an empty HOME and fixed mismatch seeds, 2026-12-26, 15:58 to
-16:23 UTC, on a machine that ran nothing else. It ended SIGNOFF PASS for the
-drawn cells, caught every planted fault, and left read energy, leakage,
-the offset row at ff_hot, SAE_N's fall at every corner and the
-integrating nodes' restore at ss_hot unmet; each stands on the pending
-list (section 9).
+The figures come from run AR, ``.ci/run`` on a clean clone of commit
+527291a with an empty HOME and fixed mismatch seeds, 2026-12-26, 20:01 to
+20:37 UTC, on a machine that ran nothing else. Every read was right at
+every corner. Read energy, leakage, the offset row at ff_hot, SAE_N's fall
+at every corner and the integrating nodes' restore at ss_hot and ss_cold
+are unmet, and the drawn amplifier's offset alone at ff_hot; each stands on
+the pending list (section 9). The run also showed that the planted
+precharge fault stopped the error model's bench instead of failing its
+row, which commit 0f130d1 mends.
 
 .. include:: datasheet_results.rst
 
@@ -302,7 +306,7 @@ propagates from its sensitivities.
 .. figure:: offset_samples.png
    :width: 600
 
-   Amplifier offset at each corner, run AM (schematic).
+   Amplifier offset at each corner, run AR (extracted core).
 
 6. Yield estimate
 =================
@@ -336,9 +340,10 @@ sensing margin is taken on the wordline's window:
 .. include:: datasheet_yield.rst
 
 The read cell's own sigma dominates the margin, because the split at the
-wordline's fall is 0.5 to 0.65 V. The propagated offset sigma reads 0.3%
-(ff_hot) to 8.6% (tt) below the offset row's samples, inside the 15% that
-the specification's method allows (README, section 4.4).
+wordline's fall is 0.34 to 0.46 V on the extracted core. The propagated
+offset sigma reads 1.4% above (ff_hot) to 7.1% below (ss_cold) the offset
+row's samples in run AR, inside the 15% that the specification's method
+allows (README, section 4.2).
 
 7. Error model
 ==============
@@ -356,14 +361,14 @@ is Phi(-mu_split / sigma_total). The sigmas come from shortened
 sensitivity runs that move the threshold alone, on the amplifier's own
 devices, the timer's and replica cells' devices and the read cell's access
 device and pull-down, so sigma_total reads below the sens bench's margin
-sigma (43.1 against 47.4 mV at tt in run AM). sigma_n is the amplifier's
+sigma (31.7 against 34.9 mV at tt in run AR). sigma_n is the amplifier's
 input-referred noise from a .noise analysis at an operating point held by
 kit resistors, integrated over the time from SAE to the decision. ngspice
 has no periodic noise analysis, so sigma_n is an estimate.
 
 The model bench runs the blocks through the sign-off netlist at each
 corner, with one whole read for comparison. The table gives its figures
-in run AM. The margin error is the difference between the model's mean
+in run AR, on the extracted core. The margin error is the difference between the model's mean
 split and the whole read's, which the specification bounds at 15%, and the
 failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
 
@@ -378,40 +383,40 @@ failure rate per read is bounded at 3.40e-6 (Phi(-4.5)).
      - sigma_n
      - Failures per read
    * - tt
-     - 650.6 mV
-     - 678.7 mV
-     - 4.3%
-     - 43.1 mV
-     - 0.29 mV
-     - 3.1e-56
+     - 455.5 mV
+     - 481.5 mV
+     - 5.7%
+     - 31.7 mV
+     - 0.28 mV
+     - 1.9e-52
    * - ss_cold
-     - 576.6 mV
-     - 607.0 mV
-     - 5.3%
-     - 57.3 mV
-     - 0.25 mV
-     - 1.6e-26
+     - 403.4 mV
+     - 433.0 mV
+     - 7.3%
+     - 44.5 mV
+     - 0.23 mV
+     - 1.2e-22
    * - ss_hot
-     - 521.9 mV
-     - 542.7 mV
-     - 4.0%
-     - 40.8 mV
-     - 0.40 mV
-     - 1.2e-40
+     - 367.9 mV
+     - 389.5 mV
+     - 5.9%
+     - 30.1 mV
+     - 0.37 mV
+     - 1.6e-38
    * - ff_hot
-     - 662.6 mV
-     - 681.6 mV
-     - 2.8%
-     - 28.4 mV
-     - 0.38 mV
-     - 8.9e-128
+     - 463.8 mV
+     - 483.6 mV
+     - 4.3%
+     - 21.8 mV
+     - 0.36 mV
+     - 2.0e-109
    * - sf_hot
-     - 483.3 mV
-     - 497.3 mV
-     - 2.9%
-     - 32.5 mV
-     - 0.42 mV
-     - 4.2e-53
+     - 337.6 mV
+     - 352.8 mV
+     - 4.5%
+     - 24.1 mV
+     - 0.40 mV
+     - 1.1e-48
 
 ``make failrate`` runs the model bench on the tt process at 1.08, 1.20 and
 1.32 V and -40, 27 and 125 C, and writes ``doc/failrate.csv`` (one line a

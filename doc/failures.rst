@@ -7,7 +7,7 @@ Attempts at a limit of the specification are numbered, so that a limit
 missed three times is visible as such.
 
 Every figure here is from the schematic with estimated wire loads, except
-in sections 4.9, 4.10, 5.7 and 5.8, which give figures of the extracted core. The
+in sections 4.9, 4.10 and 5.7 to 5.9, which give figures of the extracted core. The
 runs named are those of the README's results (runs A, B, D, E and G), run F
 of the crossing runs, and run C:
 ``signoff sim`` of the offset bench at tt and ff_hot, the leakage bench at
@@ -697,3 +697,28 @@ stage decides later than the first cut's. Fix: the call is read 2.9 ns
 after the enable, as in the read path's offset bench; 3, 7 and 0 samples
 of 30 still end on an undecided call there, and the sigma at ff_hot did not
 move.
+
+5.9 Error model's margin on the extracted core
+----------------------------------------------
+
+In run AP (``.ci/run`` on a clean clone of commit c29d859) the model's
+margin against the whole read was 17.0% at ss_cold and 15.6% at ss_hot,
+against the specification's 15% (5.3% and 4.0% in run AM). The model's
+column block read row 0 with BLB0 falling, and the whole read's measured
+read pulls BL0 down. The drawn cells load the two sides unequally: at
+ss_cold the whole read's split was 403 mV with BL0 falling and 441 mV with
+BLB0 falling (run AQ), and the block's 472 mV. Fix (commit 527291a): the
+cell fixture holds the inverse checkerboard, so that the block reads BL0
+falling as the whole read does, and the sensitivity bench's cell session,
+which shares it, takes the slower side; the model's cell session finds the
+falling side from the bitlines, where it had taken the sign of a split
+that always comes back positive. The margin error at ss_cold became 7.3%.
+
+In run AR, on that commit, the planted fault that wires column 0's
+precharge with BL0 on both ports stopped the model bench at three corners
+with 'edge_slope_v_s is -1.42e+09, out of range', and signoff counts a run
+that gives no value as no catch. With the block reading BL0, BLB0 is the
+side left low, and the split shrinks before the wordline's fall. Fix
+(commit 0f130d1): the error model takes a slope of either sign at the
+fall, whose square the timing term uses, and stands against the whole read
+as it is; a zero slope and a negative mean slope still stop it.

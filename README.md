@@ -112,65 +112,78 @@ replica column, timer, output latch and sequencer are not drawn.
 
 ## 3. Results
 
-Every figure of the read path below is from the schematic with estimated
-wire loads and the sequencer's routed netlist, except the error model's
-rows, which are from the model. The drawn cells are judged alone in
-`signoff/core.toml` (section 3.2), and no figure of the read path is from
-an extracted layout. The figures come from run AM: `.ci/run` on a clean
-clone of commit 4be493a with an empty HOME, 2026-12-26, 15:58 to 16:23 UTC,
-with fixed mismatch seeds, on a machine that ran nothing else. It ended
-SIGNOFF PASS for the drawn cells and SIGNOFF OPEN for the read path, with
-every failing item on the pending list, in 1478 s. Against run AB (commit
-844697c, the figures of the README before), the output latch's wider
-set-side pull-up lowered the slice's current after the decision from 9.43
-to 4.03 uA at ss_hot and raised leakage from 65.8 to 66.3 nA and read
-energy from 3.43 to 3.44 pJ; clock to data moved by 10 ps or less, the
-wordline-SAE skew by 1 ps or less, the data lines' highest level by 1 mV
-or less, and every other row's figure by under 1% (the error model's
-failure rate, at 1e-127, by 5%). The datasheet
-(`doc/datasheet.rst`) gives every row at every corner.
+Every figure of the read path below is from the extracted core: the drawn
+precharge, column mux and sense amplifier simulated from their extracted
+netlists, with the array, replica column, timer and output latch as
+schematics with estimated wires and the sequencer's routed netlist. The
+error model's rows are from the model, against that core. The figures come
+from run AR: `.ci/run` on a clean clone of commit 527291a with an empty
+HOME, 2026-12-26, 20:01 to 20:37 UTC, with fixed mismatch seeds, on a
+machine that ran nothing else. The read path's spec check ended OPEN, with
+every failing row on the pending list, and the drawn cells' configuration
+SIGNOFF OPEN with one pending row; the run as a whole failed, because the
+planted precharge fault stopped the error model's bench at three corners
+instead of failing its row, which commit 0f130d1 mends (design failure log,
+section 5.9). Against run AM (the schematic with estimated wires, commit
+4be493a), clock to data at ss_hot rose from 3.30 to 3.34 ns with the
+output latch resized for the extracted amplifier, the bitline split at the
+wordline's fall fell by about 30% at every corner because of the drawn
+cells' bitline and mux wiring, and read energy rose from 3.44 to 4.04 pJ.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner, each
+marked extracted core, schematic or model.
 
 ### 3.1 Rows of the specification
 
 The table gives each row of the specification and the project's own rows,
 with the worst corner first.
 
-| row | limit | figure (run AM) | status |
-|---|---|---|---|
-| read_typical: bits read wrong, both patterns, tt | 0 | 0 | met |
-| read_every_corner: bits read wrong, both patterns | 0 at every corner | 0 at all five corners | met |
-| clock_to_data: clock to valid data, worst read | 3.5 ns | 3.30 ns at ss_hot (tt 2.05, ss_cold 3.13, ff_hot 1.64, sf_hot 2.74) | met on the schematic; the row asks for the extracted core in the column, which is not assembled yet |
-| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 9.33 mV at ff_hot (tt 5.16, ss_cold 3.80, ss_hot 5.07, sf_hot 5.35) | **unmet** at ff_hot (sections 4.2 to 4.4) |
-| margin_cpk: sensing-margin Cpk | 1.5 at every corner | 3.19 at ss_cold (tt 4.57, ss_hot 3.97, ff_hot 6.53, sf_hot 4.55) | met |
-| model_margin: model margin against transistors | 15% | 5.3% at ss_cold (tt 4.3, ss_hot 4.0, ff_hot 2.8, sf_hot 2.9) | met (model) |
-| read_energy: energy per 8-bit read, tt | 2.5 pJ | 3.44 pJ (sequencer 0.92, timer 0.77, bitlines 0.32, amplifiers 1.25, output latches 0.18) | **unmet** (attempt 3 of 3) |
-| leakage: one column with periphery, ff_hot, asleep | 40 nA | 66.3 nA (cells 19.8, amplifier 41.4, output latch 5.1), VSSA at 262 mV | **unmet** (attempt 3 of 3) |
-| sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | met |
-| sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | 0 ns (borrowed at the latches), 4.61 ns, 0 | met |
-| clk_wl_ns (project): CLK to any wordline, routed | 1.35 ns | 1.008 ns at slow | met |
-| enable_after_rows_ps, rows_after_enable_ps (project): row selects against the enable's rise and fall | 0 ps, 0 ps | 4551 ps, 5.7 ps at fast | met |
-| precharge_off_before_wordline (project): PRE_N at 90% before any wordline at 10% | 0 ps at every corner | 164 ps at ff_hot (tt 221, ss_cold 378, ss_hot 363, sf_hot 296) | met |
-| data_lines_above_vdd (project): highest level of DL or DLB above VDD | 100 mV at every corner | 94 mV at ff_hot (tt 85, ss_cold 67, ss_hot 66, sf_hot 69) | met |
-| data_lines_below_vss (project): lowest level of DL or DLB below VSS | 100 mV at every corner | -181 mV at ff_hot (never below 0 V) | met |
-| slice_current_after_decision (project): slice's supply current 1 ns after SO or SOB crosses VDD/2 | 5 uA at every corner | 4.03 uA at ss_hot (tt 0.22, ss_cold 2.42, ff_hot 1.32, sf_hot 3.38) | met |
-| sae_n_fall (project): SAE_N from 90% to 10% of VDD, slowest read | 250 ps at every corner | 636 ps at ss_hot (tt 415, ss_cold 550, ff_hot 400, sf_hot 621) | **unmet** at every corner: the timer's SAE_N driver was not resized |
-| integrators_restored (project): lower of DI and DIB below VDD as the read's wordline opens | 10 mV at every corner | 11.4 mV at ss_hot (tt -0.4, ss_cold 2.3, ff_hot -0.8, sf_hot 0.8) | **unmet** at ss_hot: both nodes together, within 0.6 mV of each other |
-| fail_per_read (project): error model's failures per read | 3.40e-6 at every corner | 1.6e-26 at ss_cold | met (model) |
-| wordline_sae_skew (project): wordline below 10% against SAE at VDD/2 | 100 ps at every corner | 72 ps at ss_cold, wordline first (tt 41, ss_hot 65, ff_hot 24, sf_hot 39) | met |
-| offset_sees_stage2 (project): second stage's share of the propagated offset | 0.1 mV at every corner | 1.33 mV at ss_cold (tt 3.29, ss_hot 3.24, ff_hot 8.56, sf_hot 3.61) | met |
-| retention_flips (project): cells that flip asleep, both patterns | 0 at every corner | 0 | met |
-| wake_read_errors, wake_tcq, wake_vssa (project): three reads right after sleep | 0, 3.5 ns, 10 mV | 0; 3.35 ns at ss_hot; 0.04 mV at ff_hot | met |
-| stretch: offset sigma | 5 mV | 9.33 mV at ff_hot | missed (gates nothing) |
-| stretch: sensing-margin Cpk at the worst corner | 2.0 | 3.19 at ss_cold | met |
+| row | limit | figure (run AR) | from | status |
+|---|---|---|---|---|
+| read_typical: bits read wrong, both patterns, tt | 0 | 0 | extracted core | met |
+| read_every_corner: bits read wrong, both patterns | 0 at every corner | 0 at all five corners | extracted core | met |
+| clock_to_data: clock to valid data, worst read | 3.5 ns | 3.34 ns at ss_hot (tt 2.09, ss_cold 3.17, ff_hot 1.68, sf_hot 2.79) | extracted core | met; the plan's budget was 3.3 ns |
+| offset_sigma: offset sigma, 30 fixed-seed samples | 8 mV at every corner | 9.32 mV at ff_hot (tt 5.12, ss_cold 3.97, ss_hot 5.27, sf_hot 5.61) | extracted core | **unmet** at ff_hot (sections 4.2 to 4.4) |
+| margin_cpk: sensing-margin Cpk | 1.5 at every corner | 2.87 at ss_cold (tt 4.34, ss_hot 3.79, ff_hot 5.90, sf_hot 4.28) | extracted core | met |
+| model_margin: model margin against transistors | 15% | 7.3% at ss_cold (tt 5.7, ss_hot 5.9, ff_hot 4.3, sf_hot 4.5) | model against the extracted core | met |
+| read_energy: energy per 8-bit read, tt | 2.5 pJ | 4.04 pJ (sequencer 0.94, timer 0.75, bitlines 0.33, amplifiers 1.80, output latches 0.21) | extracted core | **unmet** (attempt 3 of 3) |
+| leakage: one column with periphery, ff_hot, asleep | 40 nA | 67.3 nA (cells 19.7, amplifier 41.3, output latch 6.3), VSSA at 262 mV | extracted core | **unmet** (attempt 3 of 3) |
+| sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | RTL and netlist | met |
+| sequencer_setup_slack, sequencer_hold_slack, sequencer_route | 0 ns, 0 ns, 0 | 0 ns (borrowed at the latches), 4.62 ns, 0 | routed netlist | met |
+| clk_wl_ns (project): CLK to any wordline, routed | 1.35 ns | 1.008 ns at slow | routed netlist | met |
+| enable_after_rows_ps, rows_after_enable_ps (project): row selects against the enable's rise and fall | 0 ps, 0 ps | 4551 ps, 5.7 ps at fast | routed netlist | met |
+| precharge_off_before_wordline (project): PRE_N at 90% before any wordline at 10% | 0 ps at every corner | 157 ps at ff_hot (tt 211, ss_cold 364, ss_hot 346, sf_hot 287) | extracted core | met |
+| data_lines_above_vdd (project): highest level of DL or DLB above VDD | 100 mV at every corner | 84 mV at ff_hot (tt 70, ss_cold 59, ss_hot 54, sf_hot 59) | extracted core | met |
+| data_lines_below_vss (project): lowest level of DL or DLB below VSS | 100 mV at every corner | -277 mV at ff_hot (never below 0 V) | extracted core | met |
+| slice_current_after_decision (project): slice's supply current 1 ns after SO or SOB crosses VDD/2 | 5 uA at every corner | 4.57 uA at ss_hot (tt 1.60, ss_cold 0.79, ff_hot 2.90, sf_hot 2.57) | extracted core | met |
+| sae_n_fall (project): SAE_N from 90% to 10% of VDD, slowest read | 250 ps at every corner | 600 ps at ss_hot (tt 389, ss_cold 518, ff_hot 373, sf_hot 575) | extracted core | **unmet** at every corner: the timer's SAE_N driver was not resized |
+| integrators_restored (project): lower of DI and DIB below VDD as the read's wordline opens | 10 mV at every corner | 67.9 mV at ss_hot (tt 0.6, ss_cold 14.6, ff_hot 0.1, sf_hot 5.9) | extracted core | **unmet** at ss_hot and ss_cold: both nodes together, within 1 mV of each other (design failure log, section 4.10) |
+| fail_per_read (project): error model's failures per read | 3.40e-6 at every corner | 1.2e-22 at ss_cold | model | met |
+| wordline_sae_skew (project): wordline below 10% against SAE at VDD/2 | 100 ps at every corner | 78 ps at ss_cold, wordline first (tt 47, ss_hot 71, ff_hot 27, sf_hot 45) | extracted core | met |
+| offset_sees_stage2 (project): second stage's share of the propagated offset | 0.1 mV at every corner | 1.58 mV at ss_cold (tt 3.47, ss_hot 3.67, ff_hot 8.72, sf_hot 4.09) | extracted core | met |
+| retention_flips (project): cells that flip asleep, both patterns | 0 at every corner | 0 | extracted core (the precharge units on the sleeping bitlines) | met |
+| wake_read_errors, wake_tcq, wake_vssa (project): three reads right after sleep | 0, 3.5 ns, 10 mV | 0; 3.48 ns at ss_hot; 0.04 mV at ff_hot | extracted core | met |
+| stretch: offset sigma | 5 mV | 9.32 mV at ff_hot | extracted core | missed (gates nothing) |
+| stretch: sensing-margin Cpk at the worst corner | 2.0 | 2.87 at ss_cold | extracted core | met |
 
-The energy bench gives 152 fC (0.183 pJ) for one wake-up. The first cut's
-amplifiers took 2.23 pJ of the read and its output latches 0.33 pJ (a trial
-run on a copy of commit abf2e2a); the revised amplifier's outputs are
-cleared on SAE_N and its DI restored only after both outputs are low, which
-removed the crowbar current of the low half (design failure log, section
-4.6). The output latch's DOUT is its own set-side node; its pull-up is
-0.6/0.35 um, so that DOUT has settled 1 ns after the decision at the slow
-corners (design failure log, section 4.8).
+The energy bench gives 154 fC (0.185 pJ) for one wake-up. Of the 0.60 pJ
+that the read gained over run AM, the amplifiers took 0.55 pJ: the
+extracted amplifier's 45 fF of wiring, with 9 fF on each of DI and DIB,
+which fall to VSS after every decision, and 8 fF on each of SO and SOB. In
+the column's waveforms of run AP (the same circuit as run AR), read at tt,
+ss_hot and ff_hot, the data lines follow the selected bitlines until ISO
+rises after the decision, then float, and are restored with the bitlines
+once ISO falls in the low half. At ss_hot DI and DIB start each read 68 mV
+low together and the slice draws 1.6 to 1.7 uA in the amplifier and up to
+3 uA in the latch 1 ns after the decision.
+
+No run of any bench in run AR converged to its operating point through
+ngspice's transient fallback (signoff notes it where one does). The offset
+bench starts from a defined state: precharge and the enable low, so SAE is
+low, SAE_N high, SO and SOB held at ground by the clocked resets and DI and
+DIB restored to VDD, and the output latch's stored state set by .ic. In
+150 runs of that bench's first time point on the schematic, one per sample
+and corner (run AO), 136 operating points converged after ngspice's
+dynamic gmin stepping and 14 directly.
 
 ### 3.2 Drawn cells
 
@@ -224,8 +237,39 @@ section 5.7); at ff_hot with no mismatch it gave the same searched offset,
 
 ### 3.3 Run times
 
-CI (`.ci/run`) takes 1478 to 1683 s on 8 cores (runs AM and AN), within
-its 30 minutes.
+On the extracted core CI (`.ci/run`) took 2151 s on 8 cores in run AR (the
+read path's spec check 1823 s, its faults 161 s), over its 30 minutes. On
+the schematic it took 1478 to 1683 s (runs AM and AN). This machine was
+slower in this session than in those runs: the sens bench of commit
+c59d9dd, unchanged since run AJ, took 1008 s of CPU at tt beside two model
+runs (run AO), against 699 s in run AJ. Each bench's cost of the
+extraction was measured at one corner, side by side on the same machine
+(runs AO and AQ):
+
+- the column at tt took 736 and 763 s for its two patterns, against 677
+  and 717 s on the schematics (`--schematic`), 7% more,
+- one offset search at ff_hot took 27.4 s with the merged amplifier and
+  27.5 s on the schematic (`signoff sim`, one run each); Magic's netlist,
+  one transistor a finger, took 34 s in a run of the same deck,
+- the sens bench at tt ran 82 and 165 amplifier runs instead of 78 and
+  161 (the input pair's dummies), in sessions within 10% of the
+  schematic's,
+- the timer session with the core's own loads (`top/bank_loads.sp`) took
+  296 s against 215 s before, when all sixteen wordline loads and the
+  select lines' muxes were in it, and within 4% of the schematic's time
+  relative to the whole read's session once it took only the timer's lines.
+
+Not tried yet, each to be measured against the figures it must keep: an
+offset search whose runs stop once the call is beyond doubt instead of at
+3.3 ns, and the sens and model benches started ahead of the column so
+that their sessions fill the cores from the start (signoff starts the runs
+in the order of the rows).
+
+The offset search now stops at 0.31 mV, eight transients a sample instead
+of nine: the offset bench's 150 runs took 3299 s together in run AR
+against 4603 s in run AP, most of that difference from the machine's speed
+between the two runs (the column's ten runs 3990 against 4333 s).
+
 It ran over them before: 2271 s in run L, a
 clean clone of commit 9b73d77. Commits 99cb017, 9e5f31b and 620ca87 made
 the benches cheaper, each change measured against the one before it:
@@ -288,6 +332,8 @@ The table gives the run times.
 | `.ci/run`, run AC, clean clone of fedcb10, empty HOME, beside the two 200-sample offset runs at the lowest priority | 2131 s (spec check of the read path 1901 s, its faults 147 s), over the 30-minute aim; the sens bench's timer session took 851 s at tt against 286 s alone |
 | `.ci/run`, run AM, clean clone of 4be493a, empty HOME, on a machine that ran nothing else | 1478 s (spec check of the read path 1282 s, its faults 125 s) |
 | `.ci/run`, run AN, clean clone of 13754c3 (the documents and pending reasons of run AM, and one reader of finished runs in the sizing sweep), empty HOME, on a machine that ran nothing else of this project | 1683 s (spec check 1465 s, faults 140 s), every figure equal to run AM's; every bench ran 10 to 20% longer than in run AM (the column's ten runs 2936 s against 2468 s together), so the machine's speed varies by that much |
+| `.ci/run`, run AP, clean clone of c29d859 (the extracted core), empty HOME | 2623 s (spec check 2198 s); model margin 17.0% at ss_cold, over its limit (design failure log, section 5.9) |
+| `.ci/run`, run AR, clean clone of 527291a, empty HOME, on a machine that ran nothing else | 2151 s (spec check 1823 s, faults 161 s); the planted precharge fault stopped the model bench instead of failing its row |
 | one corner of the sens bench at tt, `signoff sim` with the sens bench of 620ca87, beside two model runs | 765 s in its six sessions, 271 s from the start of the whole read to the end of the amplifier's sessions |
 | one corner of the sens bench at tt, `signoff sim`, run AH, sources of 0a249bb, beside the sizing sweep | 1182 s of CPU, 483 s |
 | the same, run AI, amplifier sessions on the driven fixture, one timer session | 690 s of CPU, 322 s |
@@ -352,47 +398,55 @@ The bench prints `stage1_gain`, the first stage's gain (DIB minus DI over
 DL minus DLB) when SO or SOB leaves its reset, and `stage1_peak`, the
 highest gain of the first stage alone over the run, with the second
 stage's clocked tail held off by a 1 V threshold shift. The table gives
-both from run AM.
+both from run AR, on the extracted amplifier.
 
 | corner | stage1_gain | stage1_peak | ratio | second-stage check |
 |---|---|---|---|---|
-| tt | 4.41 | 4.85 | 0.91 | 1.4% |
-| ss_cold | 4.65 | 9.91 | **0.47** | 1.2% |
-| ss_hot | 3.31 | 3.72 | 0.89 | 0.6% |
-| ff_hot | 2.71 | 2.64 | 1.03 | 1.7% |
-| sf_hot | 2.94 | 3.30 | 0.89 | 0.04% |
+| tt | 3.20 | 3.91 | 0.82 | 1.8% |
+| ss_cold | 3.69 | 7.21 | **0.51** | 4.7% |
+| ss_hot | 2.14 | 3.05 | **0.70** | 2.3% |
+| ff_hot | 1.97 | 2.24 | 0.88 | 0.65% |
+| sf_hot | 1.75 | 2.75 | **0.64** | 0.27% |
 
-The ratioed second stage decides near the first stage's peak at four
-corners; at ss_cold it trips before the peak, which there is reached late
-and low on DI. The PMOS decision stage that the plan proposed trips later at
-every corner (design failure log, section 3.7).
+On the schematic with estimated wires (run AM) the ratio was 0.91 at tt,
+0.47 at ss_cold, 0.89 at ss_hot, 1.03 at ff_hot and 0.89 at sf_hot. The
+extracted amplifier's wiring on DI and DIB (9 fF each) slows the first
+stage, and its peak comes later and lower; the ratioed second stage trips
+at the same time as before, so the ratio falls under 0.8 at ss_hot and
+sf_hot as well. The PMOS decision stage that the plan proposed trips later
+at every corner (design failure log, section 3.7).
 
 ### 4.2 Offset sigma, propagated and sampled
 
-The table compares, at each corner of run AM, the propagated offset sigma
-with the offset row's 30 fixed-seed samples, both from the schematic, and
-gives the terms of the sensing margin.
+The table compares, at each corner of run AR, the propagated offset sigma
+with the offset row's 30 fixed-seed samples, both on the extracted core,
+and gives the terms of the sensing margin.
 
 | corner | propagated sigma_os | first stage | second stage | offset row, 30 samples | split at WL fall | slope | window | window sigma | cell sigma | margin Cpk |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.71 mV | 3.37 | 3.29 | 5.16 mV | 651 mV | 1981 mV/ns | 0.46 ns | 7.0 ps | 45.1 mV | 4.57 |
-| ss_cold | 3.55 mV | 3.29 | 1.33 | 3.80 mV | 577 mV | 1067 mV/ns | 0.77 ns | 14.5 ps | 58.2 mV | 3.19 |
-| ss_hot | 4.67 mV | 3.35 | 3.24 | 5.07 mV | 522 mV | 887 mV/ns | 0.76 ns | 12.4 ps | 42.2 mV | 3.97 |
-| ff_hot | 9.30 mV | 3.64 | 8.56 | 9.33 mV | 663 mV | 2520 mV/ns | 0.34 ns | 4.7 ps | 30.3 mV | 6.53 |
-| sf_hot | 4.97 mV | 3.41 | 3.61 | 5.35 mV | 483 mV | 1007 mV/ns | 0.61 ns | 10.5 ps | 33.5 mV | 4.55 |
+| tt | 4.86 mV | 3.40 | 3.47 | 5.12 mV | 456 mV | 1415 mV/ns | 0.46 ns | 7.1 ps | 33.1 mV | 4.34 |
+| ss_cold | 3.69 mV | 3.34 | 1.58 | 3.97 mV | 403 mV | 754 mV/ns | 0.77 ns | 14.2 ps | 45.3 mV | 2.87 |
+| ss_hot | 5.00 mV | 3.39 | 3.67 | 5.27 mV | 368 mV | 628 mV/ns | 0.76 ns | 12.6 ps | 30.9 mV | 3.79 |
+| ff_hot | 9.45 mV | 3.62 | 8.72 | 9.32 mV | 464 mV | 1838 mV/ns | 0.34 ns | 4.9 ps | 22.7 mV | 5.90 |
+| sf_hot | 5.34 mV | 3.43 | 4.09 | 5.61 mV | 338 mV | 719 mV/ns | 0.61 ns | 10.3 ps | 24.6 mV | 4.28 |
 
-Propagated and sampled sigmas agree within 10% at every corner. At ff_hot
-both are 9.3 mV, over the offset row's 8 mV. The row's 30 samples draw every
+Propagated and sampled sigmas agree within 8% at every corner. At ff_hot
+both are 9.3 to 9.5 mV, over the offset row's 8 mV (9.33 mV sampled and
+9.30 mV propagated on the schematic in run AM). The searched offsets now
+stop at 0.31 mV (README, section 3.3). The row's 30 samples draw every
 device of the fixture in netlist order, so the first cut's 6.91 mV there was
 a favourable draw: over 200 samples the first cut gave 8.08 mV, and seven
 trial variants of the amplifier gave 6.8 to 10.6 mV on the row's samples
 (design failure log, section 3.9). The second stage's share at ff_hot
 (8.6 mV) is the first cut's; a smaller second stage raises it and a larger
 one is slower (section 3.8 of the log, and the sizing front of section
-4.3). Over 200 fixed-seed samples of `make offset_mc` (seed 1, samples apart from the row's), the offset sigma is 9.80 mV at ff_hot and 5.14 mV at tt (runs AD and AE, `make offset_mc` on the sources of commit 844697c, 11:43 to 13:35 UTC, partly beside runs AB and AC), so the propagated sigma reads -5% and -8% against them, inside the 15% that the method allows; their means are 0.62 and 0.70 mV. The read cell's own
-spread (30 to 58 mV) dominates the margin, because the split at the
-wordline's fall is 0.48 to 0.66 V, so global Cpk hardly moves with the
-amplifier's sizing.
+4.3). Over 200 fixed-seed samples of `make offset_mc` (seed 1, samples apart from the row's), the offset sigma is 9.80 mV at ff_hot and 5.14 mV at tt (runs AD and AE, `make offset_mc` on the sources of commit 844697c, 11:43 to 13:35 UTC, partly beside runs AB and AC), so the propagated sigma reads -5% and -8% against them, inside the 15% that the method allows; their means are 0.62 and 0.70 mV. The 200-sample figures are of the schematic. The read cell's own
+spread (23 to 45 mV) dominates the margin, because the split at the
+wordline's fall is 0.34 to 0.46 V, so global Cpk hardly moves with the
+amplifier's sizing. That split is about 30% lower than on the schematic
+(0.48 to 0.66 V in run AM), because the drawn precharge and mux add their
+wiring to the bitlines and the mux's inner nodes (about 4 fF each) to the
+selected pair.
 
 ### 4.3 Sizing front
 
@@ -479,26 +533,27 @@ block's window, adds the offset, window, cell and noise sigmas in
 quadrature, and gives the failures per read Phi(-mu_split / sigma_total).
 Its sigmas move the threshold alone on the devices that carry each figure,
 so sigma_total reads 9% below the sens bench's margin sigma at tt. The
-noise sigma (0.25 to 0.44 mV) is integrated from a .noise analysis of the
+noise sigma (0.23 to 0.40 mV in run AR) is integrated from a .noise analysis of the
 amplifier over the time from SAE to the decision, and is an estimate,
 since ngspice has no periodic noise analysis. The table gives the model
-against the whole read in run AM.
+against the whole read in run AR, both on the extracted core.
 
 | corner | whole read split | model mu_split | margin error | sigma_total | failures per read |
 |---|---|---|---|---|---|
-| tt | 650.6 mV | 678.7 mV | 4.3% | 43.1 mV | 3.1e-56 |
-| ss_cold | 576.5 mV | 607.0 mV | 5.3% | 57.3 mV | 1.6e-26 |
-| ss_hot | 521.8 mV | 542.7 mV | 4.0% | 40.8 mV | 1.2e-40 |
-| ff_hot | 662.7 mV | 681.6 mV | 2.8% | 28.4 mV | 8.9e-128 |
-| sf_hot | 483.3 mV | 497.3 mV | 2.9% | 32.5 mV | 4.2e-53 |
+| tt | 455.5 mV | 481.5 mV | 5.7% | 31.7 mV | 1.9e-52 |
+| ss_cold | 403.4 mV | 433.0 mV | 7.3% | 44.5 mV | 1.2e-22 |
+| ss_hot | 367.9 mV | 389.5 mV | 5.9% | 30.1 mV | 1.6e-38 |
+| ff_hot | 463.8 mV | 483.6 mV | 4.3% | 21.8 mV | 2.0e-109 |
+| sf_hot | 337.6 mV | 352.8 mV | 4.5% | 24.1 mV | 1.1e-48 |
 
 `make failrate` runs the model bench on the tt process over 1.08 to 1.32 V
 and -40 to 125 C and writes `doc/failrate.csv` and `doc/failrate.png`,
 both generated by `trasens/failmap.py`. In run V (`make failrate` on the
 sources of commit 620ca87, 06:10 to 06:14 UTC) the worst point is 1.08 V
 and -40 C, at 7.9e-33 failures per read. That map is of the first cut's
-amplifier and was not rerun for the revision, whose model figures at the
-five corners (table above) moved by under 1% in the mean split.
+amplifier on the schematic and was not rerun for the revision or the
+extracted core, whose mean split at the five corners (table above) is
+about 30% lower.
 
 ![failures per read over supply and temperature](doc/failrate.png)
 
