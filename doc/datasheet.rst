@@ -20,11 +20,12 @@ into precharge, wordline and timer start. The sense amplifier is sized for
 yield from the start, from the mismatch sensitivity of every device that
 can move a figure (section 6).
 
-The figures of this datasheet are from the schematic with estimated wire
-loads and the sequencer's routed netlist, except those of the drawn
-precharge, column mux and sense amplifier, which are from their extracted
-layout (section 8), and those of the error model (section 7). Read energy
-and leakage miss their limits (section 9).
+The figures of this datasheet are from the extracted core: the drawn
+precharge, column mux and sense amplifier as extracted netlists (section
+8), with the array, replica column, timer and output latch as schematics
+with estimated wire loads and the sequencer's routed netlist. The error
+model's figures are from the model (section 7). Read energy and leakage
+miss their limits (section 9).
 
 The table gives the operating conditions.
 
@@ -295,7 +296,8 @@ at every corner and the integrating nodes' restore at ss_hot and ss_cold
 are unmet, and the drawn amplifier's offset alone at ff_hot; each stands on
 the pending list (section 9). The run also showed that the planted
 precharge fault stopped the error model's bench instead of failing its
-row, which commit 0f130d1 mends.
+row, which commit 0f130d1 mends. Run AS, the same on commit ae5606b (2289
+s), gave every figure equal to run AR's and caught every planted fault.
 
 .. include:: datasheet_results.rst
 

@@ -408,9 +408,13 @@ done, and what now covers it. Figures of the read path are from run AB
    * - U8
      - The drawn amplifier misses clock to data in the column.
      - high
-     - Not built here: the drawn core is still the first cut's, and the
-       column benches simulate the schematics.
-     - Pending row drawn-core.
+     - The revised amplifier is drawn with one SAE track and no SAE,
+       SAE_N, SO or SOB wire beside DI or DIB, and every read bench
+       simulates the extracted core; the output latch was resized for the
+       extracted amplifier's later decision (design failure log, section
+       4.9).
+     - Column bench, clock_to_data at every corner: 3.34 ns at ss_hot on
+       the extracted core (run AR).
 
 7. Review of the amplifier's revision
 =====================================
@@ -470,8 +474,9 @@ was done.
    * - V6
      - Clock to data with the drawn core would miss 3.5 ns.
      - medium
-     - Not built here.
-     - Pending row drawn-core.
+     - As for U8.
+     - Column bench, clock_to_data: 3.34 ns at ss_hot on the extracted
+       core (run AR); wake_tcq 3.48 ns there.
    * - V7
      - The proposal's figures did not use the bench's definitions.
      - low

@@ -21,12 +21,14 @@ that the design point sits on, with its neighbours rerun at every corner,
 and the offset sigma is judged on 200 fixed-seed samples as well as the
 row's 30.
 An error model over supply and temperature takes its parameters from block
-runs at the same corner. The precharge, column mux and the first cut's
-amplifier are drawn and signed off alone; every figure of the read path
-comes from the schematic with estimated wire loads. Read energy and leakage
-miss their limits after three attempts each, the offset row misses at
-ff_hot on its 30 samples, and SAE_N's fall and the integrating nodes'
-restore at ss_hot miss the plan's bounds (section 3).
+runs at the same corner. The precharge, column mux and amplifier are drawn
+and signed off alone, and every bench of the read path simulates them
+extracted, with the array, timer, output latch and routed sequencer as
+netlists: clock to data is 3.34 ns at ss_hot. Read energy and leakage miss
+their limits after three attempts each, the offset row misses at ff_hot on
+its 30 samples, SAE_N's fall and the integrating nodes' restore at the
+slow corners miss the plan's bounds, and CI took over its 30 minutes on
+this machine (section 3).
 
 ## 1. Block diagram
 
@@ -124,7 +126,11 @@ every failing row on the pending list, and the drawn cells' configuration
 SIGNOFF OPEN with one pending row; the run as a whole failed, because the
 planted precharge fault stopped the error model's bench at three corners
 instead of failing its row, which commit 0f130d1 mends (design failure log,
-section 5.9). Against run AM (the schematic with estimated wires, commit
+section 5.9). Run AS, `.ci/run` on a clean clone of commit ae5606b (that
+mend and the documents of run AR) with an empty HOME, 20:58 to 21:36 UTC,
+gave every figure equal to run AR's, caught both planted faults of each
+configuration and ended SIGNOFF OPEN for both, with every failing item on
+the pending list, in 2289 s. Against run AM (the schematic with estimated wires, commit
 4be493a), clock to data at ss_hot rose from 3.30 to 3.34 ns with the
 output latch resized for the extracted amplifier, the bitline split at the
 wordline's fall fell by about 30% at every corner because of the drawn
@@ -238,7 +244,8 @@ section 5.7); at ff_hot with no mismatch it gave the same searched offset,
 ### 3.3 Run times
 
 On the extracted core CI (`.ci/run`) took 2151 s on 8 cores in run AR (the
-read path's spec check 1823 s, its faults 161 s), over its 30 minutes. On
+read path's spec check 1823 s, its faults 161 s) and 2289 s in run AS
+(spec check 1970 s, faults 169 s), over its 30 minutes. On
 the schematic it took 1478 to 1683 s (runs AM and AN). This machine was
 slower in this session than in those runs: the sens bench of commit
 c59d9dd, unchanged since run AJ, took 1008 s of CPU at tt beside two model
@@ -334,6 +341,7 @@ The table gives the run times.
 | `.ci/run`, run AN, clean clone of 13754c3 (the documents and pending reasons of run AM, and one reader of finished runs in the sizing sweep), empty HOME, on a machine that ran nothing else of this project | 1683 s (spec check 1465 s, faults 140 s), every figure equal to run AM's; every bench ran 10 to 20% longer than in run AM (the column's ten runs 2936 s against 2468 s together), so the machine's speed varies by that much |
 | `.ci/run`, run AP, clean clone of c29d859 (the extracted core), empty HOME | 2623 s (spec check 2198 s); model margin 17.0% at ss_cold, over its limit (design failure log, section 5.9) |
 | `.ci/run`, run AR, clean clone of 527291a, empty HOME, on a machine that ran nothing else | 2151 s (spec check 1823 s, faults 161 s); the planted precharge fault stopped the model bench instead of failing its row |
+| `.ci/run`, run AS, clean clone of ae5606b, empty HOME, on a machine that ran nothing else | 2289 s (spec check 1970 s, faults 169 s), every figure equal to run AR's, both faults of each configuration caught |
 | one corner of the sens bench at tt, `signoff sim` with the sens bench of 620ca87, beside two model runs | 765 s in its six sessions, 271 s from the start of the whole read to the end of the amplifier's sessions |
 | one corner of the sens bench at tt, `signoff sim`, run AH, sources of 0a249bb, beside the sizing sweep | 1182 s of CPU, 483 s |
 | the same, run AI, amplifier sessions on the driven fixture, one timer session | 690 s of CPU, 322 s |
@@ -582,7 +590,7 @@ The Makefile runs the project from a clone.
 | `make flow` | the kit's stock OpenROAD flow on the sequencer, into `build/flow/`, and `build/seq_routed.spice` with its wire capacitance |
 | `make seq_flow` | the routed sequencer's slacks, violations and enable margins at the slow and fast corners |
 | `make failrate` | the error model over supply and temperature, writing `doc/failrate.csv` and `doc/failrate.png` |
-| `make datasheet RUN=AM` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/` (or in `SIGNOFF=DIR`, as for run AM in its clean clone), with `trasens/datasheet.py` |
+| `make datasheet RUN=AR` | regenerates the datasheet's tables and plots (`doc/datasheet_*.rst`, `doc/tcq_corners.png`, `doc/offset_samples.png`) from a sign-off run in `build/signoff/` (or in `SIGNOFF=DIR`, as for run AR in its clean clone), with `trasens/datasheet.py` |
 | `make column` | the whole read path reading the checkerboard and its inverse at all five corners, one run a corner and pattern spread over `JOBS` cores (all by default), with each corner's read errors and worst clock to data (the sequencer is synthesised and routed first where needed) |
 | `make sens CORNER=ss_hot` | one corner's sensitivities, sigmas and Cpk |
 | `make pareto` | the sweep of the amplifier's sizing (`benches/pareto/points.toml`) at the screening corners in `PARETO_CORNERS` (ff_hot and ss_cold), writing `doc/pareto.csv` and `doc/pareto.png` with `trasens/pareto.py`, outside CI; every block is simulated from its schematic (`signoff sim --schematic`), since the points are not drawn; a point whose runs fail stands in the table without figures and fails the target, and `PARETO_REUSE=1` keeps the last sweep's finished runs |
