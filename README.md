@@ -179,8 +179,8 @@ the column's waveforms of run AP (the same circuit as run AR), read at tt,
 ss_hot and ff_hot, the data lines follow the selected bitlines until ISO
 rises after the decision, then float, and are restored with the bitlines
 once ISO falls in the low half. At ss_hot DI and DIB start each read 68 mV
-low together and the slice draws 1.6 to 1.7 uA in the amplifier and up to
-3 uA in the latch 1 ns after the decision.
+low together and the slice draws 1.6 to 1.7 uA in the amplifier and up to 3.4 uA in the latch 1 ns after the decision (run AQ, the same
+circuit at ss_hot).
 
 No run of any bench in run AR converged to its operating point through
 ngspice's transient fallback (signoff notes it where one does). The offset
@@ -221,8 +221,8 @@ trunks. A substrate tie rail serves the NMOS rows, the farthest N+ diffusion
 10.0 um from a well tie (`make layout_rules`). The mux sits on the
 amplifier with DL and DLB on the same Metal3 trunks (x = 2.19 and 2.61 um),
 which `make layout_rules` checks; the kit's DRC decks found nothing on the
-stacked pair in one run outside CI. The precharge units stand at the far
-end of the bitlines. The table gives each cell's size and the wiring
+stacked pair in one run outside CI. The precharge units do not stack on the mux (their bitline trunks
+meet the array's far end in the plan). The table gives each cell's size and the wiring
 capacitance of its extracted netlist.
 
 | cell | size | area | wiring |
